@@ -1,0 +1,73 @@
+* Offset-storing loop of the sense amplifier
+
+.include ../spice/sense_amp.spice
+.include ../spice/sense_bias.spice
+
+.param common=0 vstart=1.2
+
+* supplies
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vbench vdd_bench 0 {vdd}
+ireference vdd ibias 10u
+xbias ibias vbn vdd vss sense_bias
+
+* idle controls: auto-zero on, latch reset, output latch released
+vhigh_in high_in 0 {vdd}
+vlow_in low_in 0 0
+xbuf_az high_in vss vss vdd_bench vdd_bench az sky130_fd_sc_hd__buf_2
+xbuf_azb low_in vss vss vdd_bench vdd_bench azb sky130_fd_sc_hd__buf_2
+xbuf_sae low_in vss vss vdd_bench vdd_bench sae sky130_fd_sc_hd__buf_2
+xbuf_rst high_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+
+* precharged bitlines
+vbitline rbl 0 {vdd}
+
+* open loop: each storage node reaches its auxiliary gate only at DC
+xopen rbl rbl az azb sae rst_n dout_open vbn vdd vss holdp holdn auxp auxn sense_amp_core
+lbreak_p holdp auxp 1e9
+lbreak_n holdn auxn 1e9
+cinject_p auxp inject_p 1
+cinject_n auxn inject_n 1
+vinject_p inject_p 0 dc 0 ac 0.5
+vinject_n inject_n 0 dc 0 ac {common-0.5}
+
+* closed loop for the settling step
+xclosed rbl rbl az azb sae rst_n dout_closed vbn vdd vss sense_amp
+.ic v(xclosed.auxp)={vstart+0.01} v(xclosed.auxn)={vstart-0.01}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* differential loop
+ac dec 40 1k 100g
+let returned = v(holdp) - v(holdn)
+let injected = v(auxp) - v(auxn)
+let loop = -returned / injected
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_ac.txt loop_re loop_im
+
+* common-mode loop
+alterparam common = 1
+reset
+ac dec 40 1k 100g
+let returned_cm = v(holdp) + v(holdn)
+let injected_cm = v(auxp) + v(auxn)
+let loop_cm = -returned_cm / injected_cm
+let loop_cm_re = real(loop_cm)
+let loop_cm_im = imag(loop_cm)
+wrdata loop_cm.txt loop_cm_re loop_cm_im
+
+* find where the auxiliary gates settle, then step them by 20 mV from there
+tran 5p 6n 0 20p
+meas tran settled find v(xclosed.auxp) at=6n
+alterparam vstart = $&settled
+reset
+tran 5p 6n 0 20p
+let gate_difference = v(xclosed.auxp) - v(xclosed.auxn)
+wrdata settle.txt gate_difference
+.endc
+
+.end

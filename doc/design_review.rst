@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work began, by reviewers who
+had no part in it. Each row gives the failing case that was shown, its severity,
+the fix taken into the plan, and the test or run that covers it. The rows marked
+*later* name a test that is not built yet; those items stand in
+``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 0.2 fC kick moves a net of 10 fF or more by under 20 mV, so an idle
+       bitline, wordline, auxiliary gate or vbn could float unseen.
+     - serious
+     - Each probed net is held by +10 nA for 25 ns and -10 nA for 25 ns, and
+       counts as floating above 50 mV peak to peak.
+     - ``checkerboard.floating_nodes`` at every corner (row idle_floating).
+       Planted idle cases (pre_b held high, az held low): *later*.
+   * - 2
+     - At ss and fs, 1.62 V, an NMOS or plain PMOS auto-zero switch is nearly off
+       at the preamplifier output level, so the stored offset follows the last
+       read.
+     - serious
+     - pfet_01v8_lvt switches driven by azb, each with a half-size dummy.
+     - ``loop.settling_ns`` at every corner (row autozero_settling); the offset
+       bench starts each search step with the auxiliary gates away from their
+       settled value after a full-swing read.
+   * - 3
+     - A1 of 6 with T of 4 needs more drop on the loads than the input pair can
+       take with its gates at vdd at 85 C and high resistance.
+     - serious
+     - Targets of A1 of 4 and T of 3 at the lowest-gain corner, 50 mV of input
+       headroom at ss and sf, 85 C, and an offset budget rebuilt around them.
+     - The bias bench at every corner (rows preamp_gain, loop_gain,
+       input_headroom) and at the crossings.
+   * - 4
+     - Breaking the loop at one auxiliary gate gives a return ratio that never
+       reaches 0 dB.
+     - serious
+     - Both gate paths are broken with a large inductor and capacitor, driven
+       antisymmetrically, and T is taken from the differences.
+     - The loop bench at every corner (row loop_phase_margin) and the
+       known-answer test of ``lbmeas.loop`` on a linear two-transconductor
+       model. Planted switch fault: *later*.
+   * - 5
+     - The kit's sf section is fast NMOS with slow PMOS in effect, so
+       writability was sized at the easy corner and read disturb left uncovered.
+     - serious
+     - sf runs at 85 C, fs at -40 C, and writability is sized at fs.
+     - The checkerboard at sf and fs; snm crossings at sf, 85 C and fs, 85 C.
+   * - 6
+     - Clock-to-data was budgeted 0.7 ns for the clock and registers, and the
+       timing generator acted before the registered enables existed.
+     - serious
+     - A 2.9 ns budget from the clk pin, two clock buffers, and az and pre_b
+       following the registered enable, leading rwl's 10% point by 0.2 ns.
+     - The access bench at ss, -40 and 85 C, with each event's time.
+   * - 7
+     - The CPU budget undercounted CI by about a third.
+     - serious
+     - A 34-cycle checkerboard with a maximum step, a 50 ns idle window, and a
+       budget of 193 CPU-minutes.
+     - Each bench's CPU time from the first whole run, in the README.
+   * - 8
+     - Reset left registers and dout_b unknown.
+     - minor
+     - rst_n clears every register and every output latch.
+     - The checkerboard checks dout_b during reset. logic_reset: *later*.
+   * - 9
+     - The offset budget left out the auxiliary pair's own offset.
+     - minor
+     - Added as its own term.
+     - offset_sigma.
+   * - 10
+     - With az held low the auxiliary gates had no DC path.
+     - minor
+     - Both gates are tied to one bench source at the outputs' common mode.
+     - The offset bench prints both common modes.
+   * - 11
+     - The budget used DC gain, while the output time constant halves the gain
+       at sae at the slow corner.
+     - minor
+     - A1 is taken at sae, and the split comes from a real cell.
+     - offset_sigma at ss.
+   * - 12
+     - Two power lines were low and the bench cells' supply was unstated.
+     - minor
+     - A budget of 2.35 mW, with the bench cells on a separate source.
+     - power at tt.
+   * - 13
+     - An input hold of 0.1 ns was shorter than the clock's insertion delay.
+     - minor
+     - 0.35 ns of hold, with inputs changed at the falling edge.
+     - The checkerboard at ss.
+   * - 14
+     - vbn takes about 150 ns to come up, while the checkerboard starts from
+       an operating point.
+     - minor
+     - Reset is held 200 ns after vdd and ibias are up.
+     - The powerup bench (row powerup_errors).
+   * - 15
+     - The checkerboard cannot see a decoder that aliases two rows of the same
+       parity.
+     - minor
+     - A decoder bench walks all 16 addresses.
+     - decoder errors at every corner (row decoder_errors).
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Every word is read before any other row is written, so a write that
+       overwrites other rows, or a read that flips its cell, gives no error.
+     - serious
+     - At the end of every cycle the storage node of every cell written so
+       far is compared with its expected contents.
+     - ``checkerboard.errors`` at every corner.
+   * - 17
+     - No row required the split at sae to exceed what a mismatched sense
+       amplifier needs, so a fast-PMOS corner could sense a small split.
+     - serious
+     - A row of the project's own requires 100 mV or more at every corner.
+     - Row split_at_sae.
+   * - 18
+     - The preamplifier output time constant keeps A1 at sae well below its
+       DC value.
+     - serious
+     - A1 is budgeted at sae, from the output time constant.
+     - The offset bench measures the gain at sae through a real cell.
+   * - 19
+     - A reset during a write clears the address to 0 while wwl_en is still
+       high, so row 0 can be overwritten.
+     - serious
+     - rst_n forces the wordline enables low inside the timing generator,
+       ahead of the address registers.
+     - The reset bench (row reset_during_write).
