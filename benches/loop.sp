@@ -3,7 +3,7 @@
 .include ../spice/sense_amp.spice
 .include ../spice/sense_bias.spice
 
-.param common=0 vstart=1.2
+.param common=0 vstart=1.2 lbreak=1e9 cbreak=1
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -25,10 +25,10 @@ vbitline rbl 0 {vdd}
 
 * open loop: each storage node reaches its auxiliary gate only at DC
 xopen rbl rbl az azb sae rst_n dout_open vbn vdd vss holdp holdn auxp auxn sense_amp_core
-lbreak_p holdp auxp 1e9
-lbreak_n holdn auxn 1e9
-cinject_p auxp inject_p 1
-cinject_n auxn inject_n 1
+lbreak_p holdp auxp {lbreak}
+lbreak_n holdn auxn {lbreak}
+cinject_p auxp inject_p {cbreak}
+cinject_n auxn inject_n {cbreak}
 vinject_p inject_p 0 dc 0 ac 0.5
 vinject_n inject_n 0 dc 0 ac {common-0.5}
 
@@ -61,6 +61,10 @@ let loop_cm_im = imag(loop_cm)
 wrdata loop_cm.txt loop_cm_re loop_cm_im
 
 * find where the auxiliary gates settle, then step them by 20 mV from there
+* the open loop is closed for the transient: a 1 GH inductor stalls the time step
+alterparam lbreak = 1e-9
+alterparam cbreak = 1e-18
+reset
 tran 5p 6n 0 20p
 meas tran settled find v(xclosed.auxp) at=6n
 alterparam vstart = $&settled

@@ -8,6 +8,8 @@
 * search state, changed between runs
 .param data=1 share=0 autozero=1 rtie=1e15 vtie=1.2
 
+.param sae_delay=0.23
+
 * supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -15,14 +17,15 @@ vbench vdd_bench 0 {vdd}
 ireference vdd ibias 10u
 
 * control edges (ns): a full-swing read, 3 ns of auto-zero, then the measured read
-* sae rises 0.2 ns after the wordline, as at the typical corner
+* sae rises sae_delay ns after the wordline, about 0.39 ns between 50% points at tt
 vaz_in az_in 0 pwl(0 {autozero*vdd} 0.3n {autozero*vdd} 0.4n 0 1.2n 0 1.3n {autozero*vdd}
 + 4.2n {autozero*vdd} 4.3n 0)
 vazb_in azb_in 0 pwl(0 {(1-autozero)*vdd} 0.3n {(1-autozero)*vdd} 0.4n {vdd} 1.2n {vdd}
 + 1.3n {(1-autozero)*vdd} 4.2n {(1-autozero)*vdd} 4.3n {vdd})
 vpre_in pre_in 0 pwl(0 0 0.35n 0 0.45n {vdd} 1.1n {vdd} 1.2n 0 4.25n 0 4.35n {vdd})
 vrwl_in rwl_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.0n {vdd} 1.1n 0 4.5n 0 4.6n {vdd})
-vsae_in sae_in 0 pwl(0 0 0.73n 0 0.83n {vdd} 1.13n {vdd} 1.23n 0 4.73n 0 4.83n {vdd})
+vsae_in sae_in 0 pwl(0 0 {(0.5+sae_delay)*1n} 0 {(0.6+sae_delay)*1n} {vdd} 1.13n {vdd} 1.23n 0
++ {(4.5+sae_delay)*1n} 0 {(4.6+sae_delay)*1n} {vdd})
 vrst_in rst_in 0 pwl(0 0 0.1n 0 0.2n {vdd})
 
 xbuf_az az_in vss vss vdd_bench vdd_bench az sky130_fd_sc_hd__buf_2
@@ -64,12 +67,12 @@ rtie_n xsa.auxn tie {rtie}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rbl) v(rblb) v(sae) v(dout) v(xsa.xcore.outp) v(xsa.xcore.outn)
+save v(vdd) v(rbl) v(rblb) v(rwl) v(sae) v(dout) v(xsa.xcore.outp) v(xsa.xcore.outn)
 
 * search settings
 let nsteps = 7
 let expand = 8e-3
-let tdecide = 5.65e-9
+let tdecide = 6.05e-9
 let taz = 4.2e-9
 
 let result0 = 0
@@ -82,6 +85,9 @@ let full0 = 0
 let full1 = 0
 let gain_sum = 0
 let gain_count = 0
+let sae_after_wl_ns = 0
+let held_mv = 0
+let released_mv = 0
 
 let modes = 0
 while modes < 2
@@ -156,7 +162,7 @@ while modes < 2
 
       alterparam share = $&snext
       reset
-      tran 2p 5.7n 0 50p
+      tran 2p 6.1n 0 50p
       let vhalf = v(vdd)[0] / 2
       let split = v(rbl) - v(rblb)
       let vdiff = v(xsa.xcore.outp) - v(xsa.xcore.outn)
@@ -165,6 +171,15 @@ while modes < 2
       meas tran dout_end find v(dout) at=$&tdecide
       if step = 0
         if pol = 0
+          meas tran wordline_rise when v(rwl)=$&vhalf rise=2
+          meas tran diff_held find vdiff at=$&taz
+          meas tran diff_released find vdiff at=4.5e-9
+          if modes = 0
+            let held_mv = 1000 * diff_held
+            let released_mv = 1000 * diff_released
+          end
+          meas tran sense_rise when v(sae)=$&vhalf rise=2
+          let sae_after_wl_ns = (sense_rise - wordline_rise) * 1e9
           let vcm = (v(xsa.xcore.outp) + v(xsa.xcore.outn)) / 2
           meas tran cm_now find vcm at=$&taz
           if modes = 0
@@ -200,25 +215,29 @@ while modes < 2
         end
       end
 
-      if correct = 1
-        if have_hi = 0
-          let have_hi = 1
-          let m_hi = margin + 1
-        end
-        if margin < m_hi
-          let m_hi = margin
-          let s_hi = snext
-          let d_hi = diff_sae
-        end
-      else
-        if have_lo = 0
-          let have_lo = 1
-          let m_lo = margin - 1
-        end
-        if margin > m_lo
-          let m_lo = margin
-          let s_lo = snext
-          let d_lo = diff_sae
+      * keep the full-swing read out of the bracket, or a first miss at share 1
+      * leaves the bisection starting from the full split
+      if first = 0
+        if correct = 1
+          if have_hi = 0
+            let have_hi = 1
+            let m_hi = margin + 1
+          end
+          if margin < m_hi
+            let m_hi = margin
+            let s_hi = snext
+            let d_hi = diff_sae
+          end
+        else
+          if have_lo = 0
+            let have_lo = 1
+            let m_lo = margin - 1
+          end
+          if margin > m_lo
+            let m_lo = margin
+            let s_lo = snext
+            let d_lo = diff_sae
+          end
         end
       end
       let step = step + 1
@@ -262,7 +281,12 @@ echo "offset_mv = $&offset_mv"
 echo "offset_before_mv = $&offset_before_mv"
 echo "cm_autozero_v = $&cm_autozero_v"
 echo "cm_before_v = $&cm_before_v"
+let cm_difference_mv = 1000 * abs(cm0 - cm1)
+echo "cm_difference_mv = $&cm_difference_mv"
 echo "split_full_mv = $&split_full_mv"
+echo "sae_after_wl_ns = $&sae_after_wl_ns"
+echo "diff_held_mv = $&held_mv"
+echo "diff_released_mv = $&released_mv"
 if gain_count > 0
   let a1_at_sae = gain_sum / gain_count
   echo "a1_at_sae = $&a1_at_sae"

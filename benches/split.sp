@@ -9,6 +9,8 @@
 * search state, changed between runs
 .param data=1 share=0
 
+.param sae_delay=0.23
+
 * supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -16,12 +18,13 @@ vbench vdd_bench 0 {vdd}
 ireference vdd ibias 10u
 
 * control edges (ns): a full-swing read, 3 ns of auto-zero, then the measured read
-* sae rises 0.2 ns after the wordline, as at the typical corner
+* sae rises sae_delay ns after the wordline, about 0.39 ns between 50% points at tt
 vaz_in az_in 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 1.2n 0 1.3n {vdd} 4.2n {vdd} 4.3n 0)
 vazb_in azb_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 1.2n {vdd} 1.3n 0 4.2n 0 4.3n {vdd})
 vpre_in pre_in 0 pwl(0 0 0.35n 0 0.45n {vdd} 1.1n {vdd} 1.2n 0 4.25n 0 4.35n {vdd})
 vrwl_in rwl_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.0n {vdd} 1.1n 0 4.5n 0 4.6n {vdd})
-vsae_in sae_in 0 pwl(0 0 0.73n 0 0.83n {vdd} 1.13n {vdd} 1.23n 0 4.73n 0 4.83n {vdd})
+vsae_in sae_in 0 pwl(0 0 {(0.5+sae_delay)*1n} 0 {(0.6+sae_delay)*1n} {vdd} 1.13n {vdd} 1.23n 0
++ {(4.5+sae_delay)*1n} 0 {(4.6+sae_delay)*1n} {vdd})
 vrst_in rst_in 0 pwl(0 0 0.1n 0 0.2n {vdd})
 
 xbuf_az az_in vss vss vdd_bench vdd_bench az sky130_fd_sc_hd__buf_2
@@ -95,7 +98,7 @@ save v(vdd) v(rbl) v(rblb) v(sae) v(dout)
 * search settings
 let nsteps = 7
 let expand = 8e-3
-let tdecide = 5.45e-9
+let tdecide = 6.05e-9
 
 let need0 = 0
 let need1 = 0
@@ -151,7 +154,7 @@ while pol < 2
 
     alterparam share = $&snext
     reset
-    tran 2p 5.5n 0 50p
+    tran 2p 6.1n 0 50p
     let vhalf = v(vdd)[0] / 2
     let split = v(rbl) - v(rblb)
     meas tran split_sae find split when v(sae)=$&vhalf rise=2
@@ -175,23 +178,27 @@ while pol < 2
       let full0 = full0 + margin / 2
     end
 
-    if correct = 1
-      if have_hi = 0
-        let have_hi = 1
-        let m_hi = margin + 1
-      end
-      if margin < m_hi
-        let m_hi = margin
-        let s_hi = snext
-      end
-    else
-      if have_lo = 0
-        let have_lo = 1
-        let m_lo = margin - 1
-      end
-      if margin > m_lo
-        let m_lo = margin
-        let s_lo = snext
+    * keep the full-swing read out of the bracket, or a first miss at share 1
+    * leaves the bisection starting from the full split
+    if step > 0
+      if correct = 1
+        if have_hi = 0
+          let have_hi = 1
+          let m_hi = margin + 1
+        end
+        if margin < m_hi
+          let m_hi = margin
+          let s_hi = snext
+        end
+      else
+        if have_lo = 0
+          let have_lo = 1
+          let m_lo = margin - 1
+        end
+        if margin > m_lo
+          let m_lo = margin
+          let s_lo = snext
+        end
       end
     end
     let step = step + 1

@@ -12,7 +12,7 @@ xcore rbl rblb az azb sae rst_n dout vbn vdd vss auxp auxn auxp auxn sense_amp_c
 * even two-finger sizes for a common-centroid layout, wide enough for gm/Id near 17 at ff
 xin_n outn rbl tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xin_p outp rblb tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-* 2.3x the bias diode, 23 uA
+* 2.3x the bias diode's width, about 26 uA at tt with its higher drain voltage
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78
 
 * loads
@@ -25,7 +25,7 @@ xload_p vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=26
 * four fingers, deep in weak inversion, so that T reaches 3 at ff
 xaux_n outn auxn auxtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xaux_p outp auxp auxtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-* 1.7x the bias diode, 17 uA, so that T is 3 or more where A1 is 4
+* 1.7x the bias diode's width, about 17 uA, so that T is 3 or more where A1 is 4
 xauxtail auxtail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
 * auto-zero switches, each output to its own auxiliary gate
@@ -44,12 +44,9 @@ xhold_p holdp vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * StrongARM latch, fired by sae
 * sa_n falls when outp is above outn, that is when the cell holds q=1
 xsa_tail satail sae vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input pair
-* its common source is held at vdd until sae rises, so that the gates load the preamplifier
-* outputs with little more than their overlap
-* lvt, because the preamplifier outputs sit near 1.0 V at ss, -40 C
-xsa_in_n xn outp satail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xsa_in_p xp outn satail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* input pair kept small: its kickback lands on the 27 kOhm preamplifier outputs
+xsa_in_n xn outp satail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xsa_in_p xp outn satail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * cross-coupled pair at L 0.3: lower offset than minimum length, still resolving within
 * 0.3 ns at ss
 xsa_nn sa_n sa_p xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
@@ -61,7 +58,6 @@ xsa_rn sa_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xsa_rp sa_p sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsa_rxn xn sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsa_rxp xp sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsa_rt satail sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * latch output buffers
 * equal loads on sa_n and sa_p, whatever state the output latch holds
@@ -74,8 +70,11 @@ xclr_n clear sa_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * NOR set-reset pair: set makes dout 1, clear makes it 0, both low hold it
 xq_pa q1 clear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq_pb q qb q1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq_na q clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xq_nb q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xq_na q clear q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xq_nb q qb q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* always on: matches the reset device under qb, so that a race between set and clear
+* during a slow decision favours neither bit
+xq_nr q2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqb_pa qb1 set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqb_pb qb q qb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqb_na qb set qb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
