@@ -17,7 +17,7 @@ vbench vdd_bench 0 {vdd}
 ireference vdd ibias 10u
 
 * control edges (ns): a full-swing read, 3 ns of auto-zero, then the measured read
-* sae rises sae_delay ns after the wordline, about 0.39 ns between 50% points at tt
+* sae rises sae_delay ns after the wordline PWL edge, about 0.19 ns between 50% points at tt as in the macro
 vaz_in az_in 0 pwl(0 {autozero*vdd} 0.3n {autozero*vdd} 0.4n 0 1.2n 0 1.3n {autozero*vdd}
 + 4.2n {autozero*vdd} 4.3n 0)
 vazb_in azb_in 0 pwl(0 {(1-autozero)*vdd} 0.3n {(1-autozero)*vdd} 0.4n {vdd} 1.2n {vdd}
@@ -88,6 +88,9 @@ let gain_count = 0
 let sae_after_wl_ns = 0
 let held_mv = 0
 let released_mv = 0
+let found = 0
+let voided = 0
+let widest = 0
 
 let modes = 0
 while modes < 2
@@ -215,9 +218,17 @@ while modes < 2
         end
       end
 
+      * void a step whose split at sae lies outside the supply, since its measure failed
+      let usable = 1
+      if abs(margin) > 1
+        let usable = 0
+        let voided = voided + 1
+        echo "step void: split at sae out of range"
+      end
+
       * keep the full-swing read out of the bracket, or a first miss at share 1
       * leaves the bisection starting from the full split
-      if first = 0
+      if first + 1 - usable = 0
         if correct = 1
           if have_hi = 0
             let have_hi = 1
@@ -247,6 +258,10 @@ while modes < 2
     if have_hi = 1
       if have_lo = 1
         let threshold = (m_hi + m_lo) / 2 * (2 * datum - 1)
+        let found = found + 1
+        if abs(m_hi - m_lo) > widest
+          let widest = abs(m_hi - m_lo)
+        end
         echo "threshold mode=$&modes data=$&datum split=$&threshold bracket=$&m_lo,$&m_hi"
         if modes = 0
           if pol = 0
@@ -272,13 +287,29 @@ while modes < 2
   let modes = modes + 1
 end
 
+* print the offsets only when all four searches closed a narrow bracket
 let offset_mv = (result0 + result1) / 2 * 1000
 let offset_before_mv = (result2 + result3) / 2 * 1000
+let search_ok = 1
+if found < 4
+  let search_ok = 0
+end
+if widest > 5e-3
+  let search_ok = 0
+end
+if search_ok = 0
+  echo "offset search failed: $&found of 4 brackets, $&voided void steps, widest $&widest V"
+end
 let cm_autozero_v = cm0
 let cm_before_v = cm1
 let split_full_mv = (full0 + full1) / 2 * 1000
-echo "offset_mv = $&offset_mv"
-echo "offset_before_mv = $&offset_before_mv"
+let offset_bracket_mv = 1000 * widest
+echo "offset_bracket_mv = $&offset_bracket_mv"
+echo "void_steps = $&voided"
+if search_ok = 1
+  echo "offset_mv = $&offset_mv"
+  echo "offset_before_mv = $&offset_before_mv"
+end
 echo "cm_autozero_v = $&cm_autozero_v"
 echo "cm_before_v = $&cm_before_v"
 let cm_difference_mv = 1000 * abs(cm0 - cm1)

@@ -18,7 +18,7 @@ vbench vdd_bench 0 {vdd}
 ireference vdd ibias 10u
 
 * control edges (ns): a full-swing read, 3 ns of auto-zero, then the measured read
-* sae rises sae_delay ns after the wordline, about 0.39 ns between 50% points at tt
+* sae rises sae_delay ns after the wordline PWL edge, about 0.19 ns between 50% points at tt as in the macro
 vaz_in az_in 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 1.2n 0 1.3n {vdd} 4.2n {vdd} 4.3n 0)
 vazb_in azb_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 1.2n {vdd} 1.3n 0 4.2n 0 4.3n {vdd})
 vpre_in pre_in 0 pwl(0 0 0.35n 0 0.45n {vdd} 1.1n {vdd} 1.2n 0 4.25n 0 4.35n {vdd})

@@ -108,5 +108,83 @@ The first sense amplifier has a DC gain A1 of 4 to 5.6, but its output time
 constant of about 0.15 ns (27 kOhm and about 7 fF) and a split that builds for
 only 0.2 ns before sae leave a gain of 0.55 to 1.04 at sae. The latch offset and
 the switches' charge-injection mismatch then reach the input almost undivided,
-and the offset sigma is 11.0 mV at tt over six samples against 5 mV. This is
-the failure that the second review predicted for the plan's timing.
+and the offset sigma was 10.8 mV at tt over ten samples against 5 mV. This is
+the failure that the second review predicted for the plan's timing. The
+attempts made against it are listed under "Offset attempts" below; the row
+stays open.
+
+Offset search bracket
+---------------------
+
+The offset and split searches counted the full-swing read as a point of their
+bracket. When the first read at the full cell current then failed, the
+bisection started from the whole split of about 1.6 V, and seven steps only
+narrowed it to about 25 mV, which inflated the offset sigma in four of ten
+samples. Both searches now bracket only from the first measured step on. A
+search that closes no bracket, or one wider than 5 mV, now prints no offset, so
+the row fails instead of reading a wrong value. Steps whose split at sae falls
+outside the supply are voided, because the split current source can run away
+there (seen at sf, where the search needs more than the cell's own current).
+
+Decision window after a later sae
+---------------------------------
+
+With sae moved later in the benches, a decision judged at 5.65 ns caught the
+latch before it had resolved and showed a false offset of 20 to 40 mV at ss and
+fs. The benches judge the decision at 6.05 ns.
+
+Latch offset
+------------
+
+The latch offset is set mainly by the cross-coupled NMOS pair, not by the latch
+input pair. A longer input pair (L 0.6) gained nothing and a longer
+cross-coupled pair made it worse. The cross-coupled NMOS is now W 8 in eight
+fingers and the PMOS W 4, which took the offset sigma at tt from 6.5 to 4.8 mV
+with the later sae.
+
+Offset attempts
+---------------
+
+Each attempt ran the offset bench on ten mismatch samples (sigma of
+``offset_mv``). The sae delay is the time from the wordline's 50% point to
+sae's 50% point, set by the bench's own sae edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - sae delay
+     - tt
+     - ss / ff / sf / fs
+   * - first cut
+     - auxiliary pair W 8 in four fingers, latch pairs W 2
+     - 0.19 ns
+     - 10.8 mV
+     - not run with the fixed search
+   * - 1
+     - auxiliary pair W 4 in two fingers (output capacitance 10.4 to 7.6 fF), later sae
+     - 0.39 ns
+     - 6.49 mV
+     - not run with the fixed search
+   * - 2
+     - attempt 1 and a wider cross-coupled latch pair
+     - 0.39 ns
+     - 4.84 mV
+     - 17.9 / 8.35 / 7.94 / 5.48 mV
+   * - 3
+     - attempt 2 with the latch tail doubled
+     - 0.40 ns
+     - 4.86 mV
+     - 18.5 / 8.68 / 8.31 / 5.2 mV
+   * - 4
+     - attempt 2's sizes with the macro's own sae timing (now in the design)
+     - 0.19 ns
+     - 5.80 mV
+     - see the signoff run
+
+Attempt 3 showed that the ss offset, about +15 mV in every sample, does not
+come from latch speed; its cause is not found. At ff and sf the gain at sae
+(0.5 to 1.1) limits the offset. The remaining ways out are an added gain stage
+in the loop, output offset storage on the latch inputs, or a still later sae,
+which costs clock-to-data at ss.

@@ -22,9 +22,9 @@ xload_n vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=26
 xload_p vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=26
 
 * auxiliary pair on its own tail
-* four fingers, deep in weak inversion, so that T reaches 3 at ff
-xaux_n outn auxn auxtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xaux_p outp auxp auxtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* two fingers, still in weak inversion, at half the drain load of four on the outputs
+xaux_n outn auxn auxtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xaux_p outp auxp auxtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * 1.7x the bias diode's width, about 17 uA, so that T is 3 or more where A1 is 4
 xauxtail auxtail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
@@ -47,12 +47,12 @@ xsa_tail satail sae vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * input pair kept small: its kickback lands on the 27 kOhm preamplifier outputs
 xsa_in_n xn outp satail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xsa_in_p xp outn satail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-* cross-coupled pair at L 0.3: lower offset than minimum length, still resolving within
-* 0.3 ns at ss
-xsa_nn sa_n sa_p xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xsa_np sa_p sa_n xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xsa_pn sa_n sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xsa_pp sa_p sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* cross-coupled pair at L 0.3, NMOS four and PMOS two times the first width, because its
+* mismatch, not the input pair's, set most of the latch offset
+xsa_nn sa_n sa_p xn vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.45
+xsa_np sa_p sa_n xp vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.45
+xsa_pn sa_n sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=4 ad=0.58 as=0.87 pd=4.58 ps=6.87
+xsa_pp sa_p sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=4 ad=0.58 as=0.87 pd=4.58 ps=6.87
 * reset devices hold every latch node high while sae is low
 xsa_rn sa_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsa_rp sa_p sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
