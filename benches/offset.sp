@@ -52,8 +52,12 @@ cdout dout vss 10f
 
 * split current: a share of the cell's own read current fed back into the falling bitline,
 * so that the split keeps the cell's time course and rbl stays near vdd
-fsplit_t vss rbl vsense_t {share*(1-data)}
-fsplit_c vss rblb vsense_c {share*data}
+fsplit_t vss rbl vsense_t {min(share,1)*(1-data)}
+fsplit_c vss rblb vsense_c {min(share,1)*data}
+* past a whole share, the excess pulls the other bitline down instead, which keeps both
+* sources away from the positive feedback of lifting a bitline above vdd
+freverse_t rblb vss vsense_t {max(share-1,0)*(1-data)}
+freverse_c rbl vss vsense_c {max(share-1,0)*data}
 
 * auxiliary gates start away from their settled value
 .ic v(xsa.auxp)={vdd-0.53} v(xsa.auxn)={vdd-0.57}
@@ -70,7 +74,8 @@ set wr_vecnames
 save v(vdd) v(rbl) v(rblb) v(rwl) v(sae) v(dout) v(xsa.xcore.outp) v(xsa.xcore.outn)
 
 * search settings
-let nsteps = 7
+let nsteps = 14
+let narrow = 1e-3
 let expand = 8e-3
 let tdecide = 6.05e-9
 let taz = 4.2e-9
@@ -88,9 +93,11 @@ let gain_count = 0
 let sae_after_wl_ns = 0
 let held_mv = 0
 let released_mv = 0
-let found = 0
+let found0 = 0
+let found1 = 0
+let widest0 = 0
+let widest1 = 0
 let voided = 0
-let widest = 0
 
 let modes = 0
 while modes < 2
@@ -220,7 +227,7 @@ while modes < 2
 
       * void a step whose split at sae lies outside the supply, since its measure failed
       let usable = 1
-      if abs(margin) > 1
+      if abs(margin) > 2 * vhalf
         let usable = 0
         let voided = voided + 1
         echo "step void: split at sae out of range"
@@ -252,15 +259,29 @@ while modes < 2
         end
       end
       let step = step + 1
+
+      * stop once the bracket is narrow
+      if have_hi + have_lo = 2
+        if abs(m_hi - m_lo) < narrow
+          let step = total
+        end
+      end
     end
 
     * threshold in split terms, signed as rbl - rblb
     if have_hi = 1
       if have_lo = 1
         let threshold = (m_hi + m_lo) / 2 * (2 * datum - 1)
-        let found = found + 1
-        if abs(m_hi - m_lo) > widest
-          let widest = abs(m_hi - m_lo)
+        if modes = 0
+          let found0 = found0 + 1
+          if abs(m_hi - m_lo) > widest0
+            let widest0 = abs(m_hi - m_lo)
+          end
+        else
+          let found1 = found1 + 1
+          if abs(m_hi - m_lo) > widest1
+            let widest1 = abs(m_hi - m_lo)
+          end
         end
         echo "threshold mode=$&modes data=$&datum split=$&threshold bracket=$&m_lo,$&m_hi"
         if modes = 0
@@ -287,27 +308,41 @@ while modes < 2
   let modes = modes + 1
 end
 
-* print the offsets only when all four searches closed a narrow bracket
+* print each offset only when both of its searches closed a narrow bracket
 let offset_mv = (result0 + result1) / 2 * 1000
 let offset_before_mv = (result2 + result3) / 2 * 1000
-let search_ok = 1
-if found < 4
-  let search_ok = 0
+let ok0 = 1
+if found0 < 2
+  let ok0 = 0
 end
-if widest > 5e-3
-  let search_ok = 0
+if widest0 > 5e-3
+  let ok0 = 0
 end
-if search_ok = 0
-  echo "offset search failed: $&found of 4 brackets, $&voided void steps, widest $&widest V"
+let ok1 = 1
+if found1 < 2
+  let ok1 = 0
+end
+if widest1 > 5e-3
+  let ok1 = 0
+end
+if ok0 = 0
+  echo "offset search with auto-zero failed: $&found0 of 2 brackets, widest $&widest0 V"
+end
+if ok1 = 0
+  echo "offset search without auto-zero failed: $&found1 of 2 brackets, widest $&widest1 V"
 end
 let cm_autozero_v = cm0
 let cm_before_v = cm1
 let split_full_mv = (full0 + full1) / 2 * 1000
-let offset_bracket_mv = 1000 * widest
+let offset_bracket_mv = 1000 * widest0
+let before_bracket_mv = 1000 * widest1
 echo "offset_bracket_mv = $&offset_bracket_mv"
+echo "before_bracket_mv = $&before_bracket_mv"
 echo "void_steps = $&voided"
-if search_ok = 1
+if ok0 = 1
   echo "offset_mv = $&offset_mv"
+end
+if ok1 = 1
   echo "offset_before_mv = $&offset_before_mv"
 end
 echo "cm_autozero_v = $&cm_autozero_v"

@@ -68,8 +68,12 @@ cwl rwl vss 18f
 
 * split current: a share of the selected cell's read current fed back into the falling
 * bitline, so that the split keeps the cell's time course
-fsplit_t vss rbl vsense_t {share*(1-data)}
-fsplit_c vss rblb vsense_c {share*data}
+fsplit_t vss rbl vsense_t {min(share,1)*(1-data)}
+fsplit_c vss rblb vsense_c {min(share,1)*data}
+* past a whole share, the excess pulls the other bitline down instead, which keeps both
+* sources away from the positive feedback of lifting a bitline above vdd
+freverse_t rblb vss vsense_t {max(share-1,0)*(1-data)}
+freverse_c rbl vss vsense_c {max(share-1,0)*data}
 
 * auxiliary gates start away from their settled value
 .ic v(xcolumn.xsense.auxp)={vdd-0.53} v(xcolumn.xsense.auxn)={vdd-0.57}

@@ -120,11 +120,19 @@ The offset and split searches counted the full-swing read as a point of their
 bracket. When the first read at the full cell current then failed, the
 bisection started from the whole split of about 1.6 V, and seven steps only
 narrowed it to about 25 mV, which inflated the offset sigma in four of ten
-samples. Both searches now bracket only from the first measured step on. A
-search that closes no bracket, or one wider than 5 mV, now prints no offset, so
-the row fails instead of reading a wrong value. Steps whose split at sae falls
-outside the supply are voided, because the split current source can run away
-there (seen at sf, where the search needs more than the cell's own current).
+samples. Both searches now bracket only from the first measured step on, and
+each runs until its bracket is under 1 mV or 14 steps have been taken. A
+search that closes no bracket, or one wider than 5 mV, prints no offset, so
+the row fails instead of reading a wrong value.
+
+Split source past the cell current
+----------------------------------
+
+A search that needed more than the cell's own read current fed the excess into
+the falling bitline and lifted it above vdd, where the controlled source ran
+away. At tt, three of thirty samples then printed no offset and the split at
+sae of some steps lay outside the supply. The excess over one share now pulls
+the other bitline down, in the offset and the split benches.
 
 Decision window after a later sae
 ---------------------------------
@@ -180,7 +188,7 @@ sae's 50% point, set by the bench's own sae edge.
    * - 4
      - attempt 2's sizes with the macro's own sae timing (now in the design)
      - 0.19 ns
-     - 5.80 mV
+     - 5.80 mV; 4.91 mV over thirty samples with the fixed split source
      - see the signoff run
 
 Attempt 3 showed that the ss offset, about +15 mV in every sample, does not
@@ -188,3 +196,12 @@ come from latch speed; its cause is not found. At ff and sf the gain at sae
 (0.5 to 1.1) limits the offset. The remaining ways out are an added gain stage
 in the loop, output offset storage on the latch inputs, or a still later sae,
 which costs clock-to-data at ss.
+
+Probes on subcircuit ports
+--------------------------
+
+The idle probes on ``xdut.collision`` and ``xdut.ibias`` counted both nets as
+floating. A port of a subcircuit has no node of that name inside the instance,
+so each probe made a new node held only by the 1 TOhm shunt, and the probe
+current drove it to 10 kV. The probes now sit on the bench's own nets
+(``collision``, ``ibias``).
