@@ -205,3 +205,13 @@ floating. A port of a subcircuit has no node of that name inside the instance,
 so each probe made a new node held only by the 1 TOhm shunt, and the probe
 current drove it to 10 kV. The probes now sit on the bench's own nets
 (``collision``, ``ibias``).
+
+Memory of a macro run
+---------------------
+
+The first whole run started six macro runs (checkerboard at five corners and
+at 200 MHz) beside the other benches on eight cores, and the kernel stopped
+them for lack of memory. Each macro run holds about 3.5 GB, with or without
+KLU, because every kit transistor carries its own model card. CI now starts
+one parallel run for each 4 GB of free memory, and never more than one for
+each core.

@@ -145,8 +145,12 @@ Cases from the second review
      - The preamplifier output time constant keeps A1 at sae well below its
        DC value.
      - serious
-     - A1 is budgeted at sae, from the output time constant.
-     - The offset bench measures the gain at sae through a real cell.
+     - None yet. The gain at sae is measured, and four attempts on the
+       latch, the auxiliary pair and the sae delay are in the design notes.
+       The gain at sae is 0.5 to 1.2 and the offset sigma is still above
+       5 mV at ff and sf.
+     - ``offset.a1_at_sae`` and row offset_sigma at every corner, which
+       stands open in ``signoff/pending``.
    * - 19
      - A reset during a write clears the address to 0 while wwl_en is still
        high, so row 0 can be overwritten.
