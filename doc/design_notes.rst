@@ -153,8 +153,8 @@ with the later sae.
 Offset attempts
 ---------------
 
-Each attempt ran the offset bench on ten mismatch samples (sigma of
-``offset_mv``). The sae delay is the time from the wordline's 50% point to
+Each attempt ran the offset bench on the schematic, on ten mismatch samples
+unless the table says otherwise (sigma of ``offset_mv``). The sae delay is the time from the wordline's 50% point to
 sae's 50% point, set by the bench's own sae edge.
 
 .. list-table::
@@ -189,7 +189,8 @@ sae's 50% point, set by the bench's own sae edge.
      - attempt 2's sizes with the macro's own sae timing (now in the design)
      - 0.19 ns
      - 5.80 mV; 4.91 mV over thirty samples with the fixed split source
-     - see the signoff run
+     - 1.64 / 10.19 / 5.92 / 1.87 mV over thirty samples (whole signoff run
+       of commit 7e17875)
 
 Attempt 3 showed that the ss offset, about +15 mV in every sample, does not
 come from latch speed; its cause is not found. At ff and sf the gain at sae

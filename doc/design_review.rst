@@ -71,7 +71,8 @@ Findings on the plan
      - serious
      - A 34-cycle checkerboard with a maximum step, a 50 ns idle window, and a
        budget of 193 CPU-minutes.
-     - Each bench's CPU time from the first whole run, in the README.
+     - CI prints each bench's minutes after the whole run
+       (``lbmeas.runtimes``), and the README gives them.
    * - 8
      - Reset left registers and dout_b unknown.
      - minor
