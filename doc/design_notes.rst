@@ -120,10 +120,12 @@ The offset and split searches counted the full-swing read as a point of their
 bracket. When the first read at the full cell current then failed, the
 bisection started from the whole split of about 1.6 V, and seven steps only
 narrowed it to about 25 mV, which inflated the offset sigma in four of ten
-samples. Both searches now bracket only from the first measured step on, and
-each runs until its bracket is under 1 mV or 14 steps have been taken. A
-search that closes no bracket, or one wider than 5 mV, prints no offset, so
-the row fails instead of reading a wrong value.
+samples. Both searches now bracket only from the first measured step on. The
+offset search runs until its bracket is under 1 mV or 14 steps have been
+taken, and one that closes no bracket, or one wider than 5 mV, prints no
+offset, so the row fails instead of reading a wrong value. The split search
+keeps seven steps and prints the correct side of its bracket, which can only
+overstate min_split.
 
 Split source past the cell current
 ----------------------------------

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from lbmeas.waves import WaveformError, print_figure, read_wrdata, value_at
+from lbmeas.waves import WaveformError, column, print_figure, read_wrdata, value_at
 
 ROWS = 16
 BITS = 16
@@ -131,13 +131,6 @@ def floating_nodes(time, waves, start, stop, limit=FLOAT_LIMIT):
     if inside.sum() < 10:
         raise WaveformError("the idle window holds too few points")
     return [name for name, wave in waves.items() if np.ptp(wave[inside]) > limit]
-
-
-def column(waves, name):
-    try:
-        return waves[name]
-    except KeyError as error:
-        raise WaveformError(f"the data holds no vector {name}") from error
 
 
 def measure(folder):

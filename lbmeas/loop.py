@@ -5,17 +5,11 @@ import sys
 
 import numpy as np
 
-from lbmeas.waves import WaveformError, print_figure, read_wrdata
+from lbmeas.waves import WaveformError, column, print_figure, read_wrdata
 
 
 class LoopError(ValueError):
     """A loop table that gives no answer: no crossing, no step, or no settling."""
-
-
-def column(waves, name, path):
-    if name not in waves:
-        raise WaveformError(f"{path} has no column {name}")
-    return waves[name]
 
 
 def return_ratio(path, real_name, imag_name):

@@ -1,6 +1,5 @@
 """Minutes of each bench in a signoff output folder."""
 
-import os
 import sys
 from pathlib import Path
 

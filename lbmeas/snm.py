@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from lbmeas.waves import WaveformError, print_figure, read_wrdata
+from lbmeas.waves import WaveformError, column, print_figure, read_wrdata
 
 
 class NoiseMarginError(ValueError):
@@ -75,25 +75,18 @@ def noise_margin(q_forced, qb_read, qb_forced, q_read):
     return min(lobe_margins(q_forced, qb_read, qb_forced, q_read))
 
 
-def column(waves, name):
-    try:
-        return waves[name]
-    except KeyError as error:
-        raise WaveformError(f"the butterfly table has no column {name}") from error
-
-
 def main(folder=None):
     folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise WaveformError("SIGNOFF_DIR is not set")
     waves = read_wrdata(os.path.join(folder, "butterfly.txt"))
-    sweep = column(waves, "v(sweep)")
+    sweep = column(waves, "v(sweep)", "the butterfly table")
 
     # compute read and hold margins
     for figure, prefix in (("read_snm_mv", "xread"), ("hold_snm_mv", "xhold")):
         print(f"measuring {figure}", file=sys.stderr)
-        margin = noise_margin(sweep, column(waves, f"v({prefix}_a.qb)"),
-                              sweep, column(waves, f"v({prefix}_b.q)"))
+        margin = noise_margin(sweep, column(waves, f"v({prefix}_a.qb)", "the butterfly table"),
+                              sweep, column(waves, f"v({prefix}_b.q)", "the butterfly table"))
         print_figure(figure, margin * 1000.0)
 
 

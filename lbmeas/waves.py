@@ -36,6 +36,13 @@ def read_wrdata(path):
     return {name.lower(): table[:, column] for column, name in enumerate(header)}
 
 
+def column(waves, name, source="the table"):
+    """One vector of a table read by read_wrdata, or a WaveformError naming its source."""
+    if name not in waves:
+        raise WaveformError(f"{source} has no column {name}")
+    return waves[name]
+
+
 def value_at(time, wave, when):
     """Linear interpolation of a waveform at one time, inside its span."""
     if when < time[0] or when > time[-1]:
