@@ -6,9 +6,20 @@ CONFIG := signoff/linebuffer.toml
 
 GENERATED := build/spice/array.spice build/spice/ctrl.spice
 
-.PHONY: all update test checkerboard signoff clean
+.PHONY: all update test checkerboard signoff clean layout
 
-all: $(GENERATED)
+LAYOUTS := build/layout/bitcell.gds build/layout/read_column.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: $(GENERATED) layout
+
+layout: $(LAYOUTS)
+
+# Drawn cells, placed from the kit's device generators
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -n 30 build/layout/$*.log; exit 1; }
+	test -s $@
 
 # Generated netlists
 build/spice/array.spice: spice/gen_array.py
