@@ -77,12 +77,30 @@ cwire_re re vss 4f
 * wordline enables, 30 um to each decoder
 cwire_wwl_en wwl_en vss 6f
 cwire_rwl_en rwl_en vss 6f
-* column-wide lines, 48 um across 16 columns and 20 um from the timing generator
-cwire_pre_b pre_b vss 14f
-cwire_az az vss 14f
-cwire_azb azb vss 14f
-cwire_sae sae vss 14f
-cwire_wde wde vss 14f
+* column-wide lines, 20 um from the timing generator; the drawn columns hold their own 80 um
+cwire_pre_b pre_b vss 4f
+cwire_az az vss 4f
+cwire_azb azb vss 4f
+cwire_sae sae vss 4f
+* write enable, 80 um across the write drivers at the column pitch and 20 um from the timing generator
+cwire_wde wde vss 20f
+* read data, about 50 um of met2 from each column to the output flop's D pin
+cwire_dout0 dout_b0 vss 10f
+cwire_dout1 dout_b1 vss 10f
+cwire_dout2 dout_b2 vss 10f
+cwire_dout3 dout_b3 vss 10f
+cwire_dout4 dout_b4 vss 10f
+cwire_dout5 dout_b5 vss 10f
+cwire_dout6 dout_b6 vss 10f
+cwire_dout7 dout_b7 vss 10f
+cwire_dout8 dout_b8 vss 10f
+cwire_dout9 dout_b9 vss 10f
+cwire_dout10 dout_b10 vss 10f
+cwire_dout11 dout_b11 vss 10f
+cwire_dout12 dout_b12 vss 10f
+cwire_dout13 dout_b13 vss 10f
+cwire_dout14 dout_b14 vss 10f
+cwire_dout15 dout_b15 vss 10f
 * sense bias, 48 um across the columns and 20 um from the bias
 cwire_vbn vbn vss 14f
 * reset, 40 um through the registers and 60 um along the columns
