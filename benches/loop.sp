@@ -36,6 +36,26 @@ vinject_n inject_n 0 dc 0 ac {common-0.5}
 xclosed rbl rbl az azb sae rst_n dout_closed vbn vdd vss sense_amp
 .ic v(xclosed.auxp)={vstart+0.01} v(xclosed.auxn)={vstart-0.01}
 
+* estimated wire loads inside the sense amplifier, until the drawn column gives them: the
+* preamplifier outputs run about 30 um from the loads past the switches and pairs to the latch
+* inputs, the storage nodes about 8 um, each latch node about 5 um, all at 0.13 fF/um
+cwire_open_outp xopen.outp vss 4f
+cwire_open_outn xopen.outn vss 4f
+cwire_open_holdp holdp vss 1f
+cwire_open_holdn holdn vss 1f
+cwire_open_sa_p xopen.sa_p vss 0.7f
+cwire_open_sa_n xopen.sa_n vss 0.7f
+cwire_open_xp xopen.xp vss 0.7f
+cwire_open_xn xopen.xn vss 0.7f
+cwire_closed_outp xclosed.xcore.outp vss 4f
+cwire_closed_outn xclosed.xcore.outn vss 4f
+cwire_closed_holdp xclosed.auxp vss 1f
+cwire_closed_holdn xclosed.auxn vss 1f
+cwire_closed_sa_p xclosed.xcore.sa_p vss 0.7f
+cwire_closed_sa_n xclosed.xcore.sa_n vss 0.7f
+cwire_closed_xp xclosed.xcore.xp vss 0.7f
+cwire_closed_xn xclosed.xcore.xn vss 0.7f
+
 .control
 set wr_singlescale
 set wr_vecnames

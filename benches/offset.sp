@@ -1,14 +1,15 @@
-* Sense amplifier input offset with a real bitcell
+* Sense amplifier input offset with a real bitcell, timed by the timing generator
 
 .include ../spice/bitcell.spice
 .include ../spice/precharge.spice
 .include ../spice/sense_amp.spice
 .include ../spice/sense_bias.spice
+.include ../spice/timing_gen.spice
+.include ../spice/row_decoder.spice
 
-* search state, changed between runs
-.param data=1 share=0 autozero=1 rtie=1e15 vtie=1.2
-
-.param sae_delay=0.23
+* search state, changed between runs; before=1 adds the search without auto-zero
+.param data=1 share=0 autozero=1 rtie=1e15 vtie=1.2 before=0
+.param period_ns=8
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -16,27 +17,57 @@ vground vss 0 0
 vbench vdd_bench 0 {vdd}
 ireference vdd ibias 10u
 
-* control edges (ns): a full-swing read, 3 ns of auto-zero, then the measured read
-* sae rises sae_delay ns after the wordline PWL edge, about 0.19 ns between 50% points at tt as in the macro
-vaz_in az_in 0 pwl(0 {autozero*vdd} 0.3n {autozero*vdd} 0.4n 0 1.2n 0 1.3n {autozero*vdd}
-+ 4.2n {autozero*vdd} 4.3n 0)
-vazb_in azb_in 0 pwl(0 {(1-autozero)*vdd} 0.3n {(1-autozero)*vdd} 0.4n {vdd} 1.2n {vdd}
-+ 1.3n {(1-autozero)*vdd} 4.2n {(1-autozero)*vdd} 4.3n {vdd})
-vpre_in pre_in 0 pwl(0 0 0.35n 0 0.45n {vdd} 1.1n {vdd} 1.2n 0 4.25n 0 4.35n {vdd})
-vrwl_in rwl_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.0n {vdd} 1.1n 0 4.5n 0 4.6n {vdd})
-vsae_in sae_in 0 pwl(0 0 {(0.5+sae_delay)*1n} 0 {(0.6+sae_delay)*1n} {vdd} 1.13n {vdd} 1.23n 0
-+ {(4.5+sae_delay)*1n} 0 {(4.6+sae_delay)*1n} {vdd})
+* clock: a full-swing read at the first edge (0.5 ns), the measured read one period later
+vclk_in clk_in 0 pulse(0 {vdd} 0.45n 100p 100p {period_ns*0.5n-100p} {period_ns*1n} 2)
 vrst_in rst_in 0 pwl(0 0 0.1n 0 0.2n {vdd})
-
-xbuf_az az_in vss vss vdd_bench vdd_bench az sky130_fd_sc_hd__buf_2
-xbuf_azb azb_in vss vss vdd_bench vdd_bench azb sky130_fd_sc_hd__buf_2
-xbuf_pre pre_in vss vss vdd_bench vdd_bench pre_b sky130_fd_sc_hd__buf_2
-xbuf_rwl rwl_in vss vss vdd_bench vdd_bench rwl sky130_fd_sc_hd__buf_2
-xbuf_sae sae_in vss vss vdd_bench vdd_bench sae sky130_fd_sc_hd__buf_2
+vren_in ren_in 0 {vdd}
+vlow_in low_in 0 0
+xbuf_clk clk_in vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 xbuf_rst rst_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+xbuf_ren ren_in vss vss vdd_bench vdd_bench ren_b sky130_fd_sc_hd__buf_2
+xbuf_address low_in vss vss vdd_bench vdd_bench address sky130_fd_sc_hd__buf_2
+xbuf_write low_in vss vss vdd_bench vdd_bench we sky130_fd_sc_hd__buf_2
 
-* column under test
-* the write port is idle: wwl low, write bitlines at vdd
+* clock buffer and read enable register as in the macro
+xclkbuf_ctrl clk vss vss vdd vdd clk_ctrl sky130_fd_sc_hd__clkbuf_4
+xre_flop clk_ctrl ren_b rst_n vss vss vdd vdd re sky130_fd_sc_hd__dfrtp_1
+
+xtiming clk_ctrl re we rst_n pre_b az_tg azb_tg rwl_en sae wde wwl_en vdd vss timing_gen
+xdecoder address address address address rwl_en rwl rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
++ rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss row_decoder
+
+* estimated loads of the macro
+* clock: 12 fF of wire and the clock pins of 17 more registers (1.8 fF each)
+cclk clk vss 4f
+cclk_ctrl clk_ctrl vss 43f
+cre re vss 4f
+crwl_en rwl_en vss 6f
+* the other 15 columns' gate load and 68 um of wire at 0.2 fF/um: pre_b 8.7 fF a column
+* (three PMOS), az 2.9 fF (two dummies), azb 5.7 fF (two switches), sae 10.5 fF (latch tail
+* and four reset gates)
+cpre_b pre_b vss 144f
+caz az_tg vss 58f
+cazb azb_tg vss 100f
+csae sae vss 172f
+* wordline: 15 cells' read gates at 1.5 fF and 48 um of wire
+cwl rwl vss 32f
+* bitline wire with 15 unselected cells
+cbl rbl vss 14f
+cblb rblb vss 14f
+* read data wire to the output flop, and its D pin
+cdout dout vss 12f
+
+* the sense amplifier takes az and azb from the timing generator; without auto-zero, from
+* bench buffers that hold the switches open
+vhold_in hold_in 0 {vdd}
+xbuf_hold_azb hold_in vss vss vdd_bench vdd_bench azb_hold sky130_fd_sc_hd__buf_2
+xbuf_hold_az low_in vss vss vdd_bench vdd_bench az_hold sky130_fd_sc_hd__buf_2
+rselect_az az_tg az {1+1e12*(1-autozero)}
+rselect_azb azb_tg azb {1+1e12*(1-autozero)}
+rhold_az az_hold az {1+1e12*autozero}
+rhold_azb azb_hold azb {1+1e12*autozero}
+
+* column under test, write port idle
 xcell vss rwl vdd vdd cell_t cell_c vdd vss bitcell
 vsense_t rbl cell_t 0
 vsense_c rblb cell_c 0
@@ -44,53 +75,73 @@ xpre pre_b rbl rblb vdd precharge
 xsa rbl rblb az azb sae rst_n dout vbn vdd vss sense_amp
 xbias ibias vbn vdd vss sense_bias
 
-* estimated array loads: bitline wire with 15 unselected cells, wordline wire with 15 gates
-cbl rbl vss 14f
-cblb rblb vss 14f
-cwl rwl vss 18f
-cdout dout vss 10f
-
-* split current: a share of the cell's own read current fed back into the falling bitline,
-* so that the split keeps the cell's time course and rbl stays near vdd
-fsplit_t vss rbl vsense_t {min(share,1)*(1-data)}
-fsplit_c vss rblb vsense_c {min(share,1)*data}
+* split current: from halfway through the first cycle, a share of the cell's own read current
+* is fed back into the falling bitline, so that the split keeps the cell's time course and the
+* first read swings fully
+vgate gate 0 pwl(0 0 {period_ns*0.5n} 0 {period_ns*0.5n+100p} 1)
+bsplit_t vss rbl i = {min(share,1)*(1-data)} * i(vsense_t) * v(gate)
+bsplit_c vss rblb i = {min(share,1)*data} * i(vsense_c) * v(gate)
 * past a whole share, the excess pulls the other bitline down instead, which keeps both
 * sources away from the positive feedback of lifting a bitline above vdd
-freverse_t rblb vss vsense_t {max(share-1,0)*(1-data)}
-freverse_c rbl vss vsense_c {max(share-1,0)*data}
+breverse_t rblb vss i = {max(share-1,0)*(1-data)} * i(vsense_t) * v(gate)
+breverse_c rbl vss i = {max(share-1,0)*data} * i(vsense_c) * v(gate)
+
+* estimated wire loads inside the sense amplifier, until the drawn column gives them: the
+* preamplifier outputs run about 30 um from the loads past the switches and pairs to the latch
+* inputs, the storage nodes about 8 um, each latch node about 5 um, all at 0.13 fF/um
+cwire_outp xsa.xcore.outp vss 4f
+cwire_outn xsa.xcore.outn vss 4f
+cwire_holdp xsa.auxp vss 1f
+cwire_holdn xsa.auxn vss 1f
+cwire_sa_p xsa.xcore.sa_p vss 0.7f
+cwire_sa_n xsa.xcore.sa_n vss 0.7f
+cwire_xp xsa.xcore.xp vss 0.7f
+cwire_xn xsa.xcore.xn vss 0.7f
 
 * auxiliary gates start away from their settled value
 .ic v(xsa.auxp)={vdd-0.53} v(xsa.auxn)={vdd-0.57}
 .ic v(xcell.q)={data*vdd} v(xcell.qb)={(1-data)*vdd}
 
-* offset_before_mv: both auxiliary gates tied to one source at the outputs' common mode
+* offset without auto-zero: both auxiliary gates tied to one source at the outputs' common mode
 vtie tie 0 {vtie}
 rtie_p xsa.auxp tie {rtie}
 rtie_n xsa.auxn tie {rtie}
 
+.csparam measure_before={before}
+.csparam second_edge={0.5e-9+period_ns*1e-9}
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rbl) v(rblb) v(rwl) v(sae) v(dout) v(xsa.xcore.outp) v(xsa.xcore.outn)
+save v(vdd) v(rbl) v(rblb) v(rwl) v(sae) v(dout) v(az_tg) v(azb_tg) v(xsa.xcore.outp) v(xsa.xcore.outn)
 
 * search settings
-let nsteps = 14
+let nsteps = 12
 let narrow = 1e-3
-let expand = 8e-3
-let tdecide = 6.05e-9
-let taz = 4.2e-9
+let expand = 4e-3
+let tsecond = second_edge
+let tdecide = second_edge + 5e-9
+let tstop = second_edge + 5.2e-9
+let taz = second_edge - 0.1e-9
+let gain_window = 30e-3
 
+* results and search state, kept outside the plots of the runs
 let result0 = 0
 let result1 = 0
 let result2 = 0
 let result3 = 0
 let cm0 = 0
 let cm1 = 0
-let full0 = 0
-let full1 = 0
-let gain_sum = 0
-let gain_count = 0
+let full_sum = 0
+let gain_n = 0
+let gain_x = 0
+let gain_y = 0
+let gain_xx = 0
+let gain_xy = 0
+let gain_sxx = 0
+let gain_sxy = 0
 let sae_after_wl_ns = 0
+let azb_to_az_ns = 0
 let held_mv = 0
 let released_mv = 0
 let found0 = 0
@@ -98,9 +149,13 @@ let found1 = 0
 let widest0 = 0
 let widest1 = 0
 let voided = 0
+let m_full = 0
+let m_one = 0
+let target = 0
+let snext = 0
 
 let modes = 0
-while modes < 2
+while modes < 1 + measure_before
   if modes = 1
     alterparam autozero = 0
     alterparam rtie = 1
@@ -111,88 +166,80 @@ while modes < 2
     let datum = 1 - pol
     alterparam data = $&datum
 
-    * bracket in margin, the split in the direction of the stored bit
+    * bracket in margin, the split at sae in the direction of the stored bit
     let have_hi = 0
     let have_lo = 0
     let m_hi = 0
     let m_lo = 0
     let s_hi = 0
     let s_lo = 0
-    let d_hi = 0
-    let d_lo = 0
     let widen = 0
     let step = 0
-    let total = nsteps
-    if modes = 0
-      let total = nsteps + 1
-    end
-    if pol = 0
-      let m_full = full0
-    else
-      let m_full = full1
-    end
-
-    while step < total
-      * choose the next share of the cell current
-      let first = 0
-      if modes = 0
-        if step = 0
-          let first = 1
+    while step < nsteps
+      * choose the next share of the cell current, starting from no split at all
+      if have_hi = 0
+        if have_lo = 1
+          let target = m_lo + expand * 2^widen
+          let widen = widen + 1
+        else
+          let target = 0
+        end
+      else
+        if have_lo = 0
+          let target = m_hi - expand * 2^widen
+          let widen = widen + 1
+        else
+          let target = (m_hi + m_lo) / 2
         end
       end
-      if first = 1
-        let snext = 0
-      else
-        if have_hi = 0
-          if have_lo = 1
-            let target = m_lo + expand * 2^widen
-            let widen = widen + 1
-          else
-            let target = 0
-          end
-        else
-          if have_lo = 0
-            if m_hi > expand
-              let target = 0
-            else
-              let target = m_hi - expand * 2^widen
-              let widen = widen + 1
-            end
-          else
-            let target = (m_hi + m_lo) / 2
-          end
-        end
-        let snext = 1 - target / m_full
-        if have_hi = 1
-          if have_lo = 1
-            let snext = s_hi + (target - m_hi) * (s_lo - s_hi) / (m_lo - m_hi)
-          end
+      * between bracket ends, interpolate; before that, follow the line through the full-swing
+      * read (share 0) and the first step (share 1)
+      let snext = 1
+      if step > 0
+        let snext = (target - m_full) / (m_one - m_full)
+      end
+      if have_hi = 1
+        if have_lo = 1
+          let snext = s_hi + (target - m_hi) * (s_lo - s_hi) / (m_lo - m_hi)
         end
       end
 
       alterparam share = $&snext
       reset
-      tran 2p 6.1n 0 50p
+      tran 2p $&tstop 0 100p
       let vhalf = v(vdd)[0] / 2
       let split = v(rbl) - v(rblb)
       let vdiff = v(xsa.xcore.outp) - v(xsa.xcore.outn)
-      meas tran split_sae find split when v(sae)=$&vhalf rise=2
-      meas tran diff_sae find vdiff when v(sae)=$&vhalf rise=2
+      meas tran split_first find split when v(sae)=$&vhalf rise=1
+      meas tran split_sae find split when v(sae)=$&vhalf rise=1 td=$&tsecond
+      meas tran diff_sae find vdiff when v(sae)=$&vhalf rise=1 td=$&tsecond
       meas tran dout_end find v(dout) at=$&tdecide
+
+      * the first read of every run swings fully and scales the share
+      if step = 0
+        let m_full = split_first * (2 * datum - 1)
+        if modes = 0
+          let full_sum = full_sum + m_full / 2
+        end
+      end
+
+      * timing and levels, from the first run
       if step = 0
         if pol = 0
-          meas tran wordline_rise when v(rwl)=$&vhalf rise=2
-          meas tran diff_held find vdiff at=$&taz
-          meas tran diff_released find vdiff at=4.5e-9
-          if modes = 0
-            let held_mv = 1000 * diff_held
-            let released_mv = 1000 * diff_released
-          end
-          meas tran sense_rise when v(sae)=$&vhalf rise=2
+          meas tran wordline_rise when v(rwl)=$&vhalf rise=1 td=$&tsecond
+          meas tran sense_rise when v(sae)=$&vhalf rise=1 td=$&tsecond
           let sae_after_wl_ns = (sense_rise - wordline_rise) * 1e9
+          let treleased = wordline_rise - 0.1e-9
+          meas tran diff_held find vdiff at=$&taz
+          meas tran diff_released find vdiff at=$&treleased
           let vcm = (v(xsa.xcore.outp) + v(xsa.xcore.outn)) / 2
           meas tran cm_now find vcm at=$&taz
           if modes = 0
+            let held_mv = 1000 * diff_held
+            let released_mv = 1000 * diff_released
+            meas tran switch_open when v(azb_tg)=$&vhalf rise=1 td=$&tsecond
+            meas tran dummy_on when v(az_tg)=$&vhalf fall=1 td=$&tsecond
+            let azb_to_az_ns = (dummy_on - switch_open) * 1e9
             let cm0 = cm_now
           else
             let cm1 = cm_now
@@ -214,14 +261,18 @@ while modes < 2
       end
       echo "step mode=$&modes data=$&datum share=$&snext margin=$&margin diff=$&diff_sae correct=$&correct"
 
+      * collect the preamplifier's differential output against the split near the threshold
+      if step = 0
+        let m_one = margin
+      end
+
       if modes = 0
-        if step = 0
-          if pol = 0
-            let full0 = margin
-          else
-            let full1 = margin
-          end
-          let m_full = margin
+        if abs(margin) < gain_window
+          let gain_n = gain_n + 1
+          let gain_x = gain_x + split_sae
+          let gain_y = gain_y + diff_sae
+          let gain_xx = gain_xx + split_sae^2
+          let gain_xy = gain_xy + split_sae * diff_sae
         end
       end
 
@@ -233,9 +284,7 @@ while modes < 2
         echo "step void: split at sae out of range"
       end
 
-      * keep the full-swing read out of the bracket, or a first miss at share 1
-      * leaves the bisection starting from the full split
-      if first + 1 - usable = 0
+      if usable = 1
         if correct = 1
           if have_hi = 0
             let have_hi = 1
@@ -244,7 +293,6 @@ while modes < 2
           if margin < m_hi
             let m_hi = margin
             let s_hi = snext
-            let d_hi = diff_sae
           end
         else
           if have_lo = 0
@@ -254,7 +302,6 @@ while modes < 2
           if margin > m_lo
             let m_lo = margin
             let s_lo = snext
-            let d_lo = diff_sae
           end
         end
       end
@@ -263,43 +310,43 @@ while modes < 2
       * stop once the bracket is narrow
       if have_hi + have_lo = 2
         if abs(m_hi - m_lo) < narrow
-          let step = total
+          let step = nsteps
         end
       end
     end
 
+    * the read pulls a different bitline in each polarity, so each has its own intercept
+    if modes = 0
+      if gain_n > 1
+        let gain_sxx = gain_sxx + gain_xx - gain_x^2 / gain_n
+        let gain_sxy = gain_sxy + gain_xy - gain_x * gain_y / gain_n
+      end
+      let gain_n = 0
+      let gain_x = 0
+      let gain_y = 0
+      let gain_xx = 0
+      let gain_xy = 0
+    end
+
     * threshold in split terms, signed as rbl - rblb
-    if have_hi = 1
-      if have_lo = 1
-        let threshold = (m_hi + m_lo) / 2 * (2 * datum - 1)
-        if modes = 0
-          let found0 = found0 + 1
-          if abs(m_hi - m_lo) > widest0
-            let widest0 = abs(m_hi - m_lo)
-          end
+    if have_hi + have_lo = 2
+      let threshold = (m_hi + m_lo) / 2 * (2 * datum - 1)
+      echo "threshold mode=$&modes data=$&datum split=$&threshold bracket=$&m_lo,$&m_hi"
+      if modes = 0
+        let found0 = found0 + 1
+        let widest0 = max(widest0, abs(m_hi - m_lo))
+        if pol = 0
+          let result0 = threshold
         else
-          let found1 = found1 + 1
-          if abs(m_hi - m_lo) > widest1
-            let widest1 = abs(m_hi - m_lo)
-          end
+          let result1 = threshold
         end
-        echo "threshold mode=$&modes data=$&datum split=$&threshold bracket=$&m_lo,$&m_hi"
-        if modes = 0
-          if pol = 0
-            let result0 = threshold
-          else
-            let result1 = threshold
-          end
-          if abs(m_hi - m_lo) > 0.2e-3
-            let gain_sum = gain_sum + abs((d_hi - d_lo) / (m_hi - m_lo))
-            let gain_count = gain_count + 1
-          end
+      else
+        let found1 = found1 + 1
+        let widest1 = max(widest1, abs(m_hi - m_lo))
+        if pol = 0
+          let result2 = threshold
         else
-          if pol = 0
-            let result2 = threshold
-          else
-            let result3 = threshold
-          end
+          let result3 = threshold
         end
       end
     end
@@ -328,34 +375,39 @@ end
 if ok0 = 0
   echo "offset search with auto-zero failed: $&found0 of 2 brackets, widest $&widest0 V"
 end
-if ok1 = 0
-  echo "offset search without auto-zero failed: $&found1 of 2 brackets, widest $&widest1 V"
-end
 let cm_autozero_v = cm0
-let cm_before_v = cm1
-let split_full_mv = (full0 + full1) / 2 * 1000
+let split_full_mv = 1000 * full_sum
 let offset_bracket_mv = 1000 * widest0
-let before_bracket_mv = 1000 * widest1
 echo "offset_bracket_mv = $&offset_bracket_mv"
-echo "before_bracket_mv = $&before_bracket_mv"
 echo "void_steps = $&voided"
 if ok0 = 1
   echo "offset_mv = $&offset_mv"
 end
-if ok1 = 1
-  echo "offset_before_mv = $&offset_before_mv"
-end
 echo "cm_autozero_v = $&cm_autozero_v"
-echo "cm_before_v = $&cm_before_v"
-let cm_difference_mv = 1000 * abs(cm0 - cm1)
-echo "cm_difference_mv = $&cm_difference_mv"
+if measure_before = 1
+  if ok1 = 0
+    echo "offset search without auto-zero failed: $&found1 of 2 brackets, widest $&widest1 V"
+  end
+  let before_bracket_mv = 1000 * widest1
+  echo "before_bracket_mv = $&before_bracket_mv"
+  if ok1 = 1
+    echo "offset_before_mv = $&offset_before_mv"
+  end
+  let cm_before_v = cm1
+  echo "cm_before_v = $&cm_before_v"
+  let cm_difference_mv = 1000 * abs(cm0 - cm1)
+  echo "cm_difference_mv = $&cm_difference_mv"
+end
 echo "split_full_mv = $&split_full_mv"
 echo "sae_after_wl_ns = $&sae_after_wl_ns"
 echo "diff_held_mv = $&held_mv"
 echo "diff_released_mv = $&released_mv"
-if gain_count > 0
-  let a1_at_sae = gain_sum / gain_count
-  echo "a1_at_sae = $&a1_at_sae"
+echo "azb_to_az_ns = $&azb_to_az_ns"
+
+* gain at sae: slope of the differential output against the split over the search's steps
+if gain_sxx > 0
+  let gain_at_sae = gain_sxy / gain_sxx
+  echo "gain_at_sae = $&gain_at_sae"
 end
 .endc
 

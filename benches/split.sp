@@ -5,11 +5,12 @@
 .include ../spice/sense_amp.spice
 .include ../spice/read_column.spice
 .include ../spice/sense_bias.spice
+.include ../spice/timing_gen.spice
+.include ../spice/row_decoder.spice
 
 * search state, changed between runs
 .param data=1 share=0
-
-.param sae_delay=0.23
+.param period_ns=8
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -17,22 +18,47 @@ vground vss 0 0
 vbench vdd_bench 0 {vdd}
 ireference vdd ibias 10u
 
-* control edges (ns): a full-swing read, 3 ns of auto-zero, then the measured read
-* sae rises sae_delay ns after the wordline PWL edge, about 0.19 ns between 50% points at tt as in the macro
-vaz_in az_in 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 1.2n 0 1.3n {vdd} 4.2n {vdd} 4.3n 0)
-vazb_in azb_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 1.2n {vdd} 1.3n 0 4.2n 0 4.3n {vdd})
-vpre_in pre_in 0 pwl(0 0 0.35n 0 0.45n {vdd} 1.1n {vdd} 1.2n 0 4.25n 0 4.35n {vdd})
-vrwl_in rwl_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.0n {vdd} 1.1n 0 4.5n 0 4.6n {vdd})
-vsae_in sae_in 0 pwl(0 0 {(0.5+sae_delay)*1n} 0 {(0.6+sae_delay)*1n} {vdd} 1.13n {vdd} 1.23n 0
-+ {(4.5+sae_delay)*1n} 0 {(4.6+sae_delay)*1n} {vdd})
+* clock: a full-swing read at the first edge (0.5 ns), the measured read one period later
+vclk_in clk_in 0 pulse(0 {vdd} 0.45n 100p 100p {period_ns*0.5n-100p} {period_ns*1n} 2)
 vrst_in rst_in 0 pwl(0 0 0.1n 0 0.2n {vdd})
-
-xbuf_az az_in vss vss vdd_bench vdd_bench az sky130_fd_sc_hd__buf_2
-xbuf_azb azb_in vss vss vdd_bench vdd_bench azb sky130_fd_sc_hd__buf_2
-xbuf_pre pre_in vss vss vdd_bench vdd_bench pre_b sky130_fd_sc_hd__buf_2
-xbuf_rwl rwl_in vss vss vdd_bench vdd_bench rwl sky130_fd_sc_hd__buf_2
-xbuf_sae sae_in vss vss vdd_bench vdd_bench sae sky130_fd_sc_hd__buf_2
+vren_in ren_in 0 {vdd}
+vlow_in low_in 0 0
+xbuf_clk clk_in vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 xbuf_rst rst_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+xbuf_ren ren_in vss vss vdd_bench vdd_bench ren_b sky130_fd_sc_hd__buf_2
+xbuf_address low_in vss vss vdd_bench vdd_bench address sky130_fd_sc_hd__buf_2
+xbuf_write low_in vss vss vdd_bench vdd_bench we sky130_fd_sc_hd__buf_2
+
+* clock buffer and read enable register as in the macro
+xclkbuf_ctrl clk vss vss vdd vdd clk_ctrl sky130_fd_sc_hd__clkbuf_4
+xre_flop clk_ctrl ren_b rst_n vss vss vdd vdd re sky130_fd_sc_hd__dfrtp_1
+
+xtiming clk_ctrl re we rst_n pre_b az azb rwl_en sae wde wwl_en vdd vss timing_gen
+xdecoder address address address address rwl_en rwl rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
++ rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss row_decoder
+
+* estimated loads of the macro
+* clock: 12 fF of wire and the clock pins of 17 more registers (1.8 fF each)
+cclk clk vss 4f
+cclk_ctrl clk_ctrl vss 43f
+cre re vss 4f
+crwl_en rwl_en vss 6f
+* the other 15 columns' gate load and 68 um of wire at 0.2 fF/um: pre_b 8.7 fF a column
+* (three PMOS), az 2.9 fF (two dummies), azb 5.7 fF (two switches), sae 10.5 fF (latch tail
+* and four reset gates)
+cpre_b pre_b vss 144f
+caz az vss 58f
+cazb azb vss 100f
+csae sae vss 172f
+* wordline: 15 cells' read gates at 1.5 fF and 48 um of wire
+cwl rwl vss 32f
+* bitline wire and its coupling to the idle write bitline
+cbl rbl vss 8f
+cblb rblb vss 8f
+ccouple_t rbl vdd 1.6f
+ccouple_c rblb vdd 1.6f
+* read data wire to the output flop, and its D pin
+cdout dout vss 12f
 
 * column under test, write port idle
 xcolumn rbl rblb pre_b az azb sae rst_n dout vbn vdd vss read_column
@@ -58,22 +84,16 @@ xcell13 vss vss vdd vdd rbl rblb vdd vss bitcell
 xcell14 vss vss vdd vdd rbl rblb vdd vss bitcell
 xcell15 vss vss vdd vdd rbl rblb vdd vss bitcell
 
-* estimated wire loads: bitline wire and its coupling to the idle write bitline,
-* wordline wire with 15 gates
-cbl rbl vss 8f
-cblb rblb vss 8f
-ccouple_t rbl vdd 1.6f
-ccouple_c rblb vdd 1.6f
-cwl rwl vss 18f
-
-* split current: a share of the selected cell's read current fed back into the falling
-* bitline, so that the split keeps the cell's time course
-fsplit_t vss rbl vsense_t {min(share,1)*(1-data)}
-fsplit_c vss rblb vsense_c {min(share,1)*data}
+* split current: from halfway through the first cycle, a share of the selected cell's read
+* current is fed back into the falling bitline, so that the split keeps the cell's time course
+* and the first read swings fully
+vgate gate 0 pwl(0 0 {period_ns*0.5n} 0 {period_ns*0.5n+100p} 1)
+bsplit_t vss rbl i = {min(share,1)*(1-data)} * i(vsense_t) * v(gate)
+bsplit_c vss rblb i = {min(share,1)*data} * i(vsense_c) * v(gate)
 * past a whole share, the excess pulls the other bitline down instead, which keeps both
 * sources away from the positive feedback of lifting a bitline above vdd
-freverse_t rblb vss vsense_t {max(share-1,0)*(1-data)}
-freverse_c rbl vss vsense_c {max(share-1,0)*data}
+breverse_t rblb vss i = {max(share-1,0)*(1-data)} * i(vsense_t) * v(gate)
+breverse_c rbl vss i = {max(share-1,0)*data} * i(vsense_c) * v(gate)
 
 * auxiliary gates start away from their settled value
 .ic v(xcolumn.xsense.auxp)={vdd-0.53} v(xcolumn.xsense.auxn)={vdd-0.57}
@@ -94,27 +114,37 @@ freverse_c rbl vss vsense_c {max(share-1,0)*data}
 .ic v(xcell14.q)={(1-data)*vdd} v(xcell14.qb)={data*vdd}
 .ic v(xcell15.q)={(1-data)*vdd} v(xcell15.qb)={data*vdd}
 
+.csparam second_edge={0.5e-9+period_ns*1e-9}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rbl) v(rblb) v(sae) v(dout)
 
 * search settings
-let nsteps = 7
-let expand = 8e-3
-let tdecide = 6.05e-9
+let nsteps = 8
+let narrow = 2e-3
+let expand = 4e-3
+let tsecond = second_edge
+let tdecide = second_edge + 5e-9
+let tstop = second_edge + 5.2e-9
 
+* results and search state, kept outside the plots of the runs
 let need0 = 0
 let need1 = 0
-let full0 = 0
+let full_sum = 0
 let found = 0
+let m_full = 0
+let m_one = 0
+let target = 0
+let snext = 0
 
 let pol = 0
 while pol < 2
   let datum = 1 - pol
   alterparam data = $&datum
 
-  * bracket in margin, the split in the direction of the stored bit
+  * bracket in margin, the split at sae in the direction of the stored bit
   let have_hi = 0
   let have_lo = 0
   let m_hi = 0
@@ -122,50 +152,52 @@ while pol < 2
   let s_hi = 0
   let s_lo = 0
   let widen = 0
-  let m_full = 0
   let step = 0
-  while step < nsteps + 1
-    * choose the next share of the cell current
-    if step = 0
-      let snext = 0
-    else
-      if have_hi = 0
-        if have_lo = 1
-          let target = m_lo + expand * 2^widen
-          let widen = widen + 1
-        else
-          let target = 0
-        end
+  while step < nsteps
+    * choose the next share of the cell current, starting from no split at all
+    if have_hi = 0
+      if have_lo = 1
+        let target = m_lo + expand * 2^widen
+        let widen = widen + 1
       else
-        if have_lo = 0
-          if m_hi > expand
-            let target = 0
-          else
-            let target = m_hi - expand * 2^widen
-            let widen = widen + 1
-          end
-        else
-          let target = (m_hi + m_lo) / 2
-        end
+        let target = 0
       end
-      let snext = 1 - target / m_full
-      if have_hi = 1
-        if have_lo = 1
-          let snext = s_hi + (target - m_hi) * (s_lo - s_hi) / (m_lo - m_hi)
-        end
+    else
+      if have_lo = 0
+        let target = m_hi - expand * 2^widen
+        let widen = widen + 1
+      else
+        let target = (m_hi + m_lo) / 2
+      end
+    end
+    * between bracket ends, interpolate; before that, follow the line through the full-swing
+    * read (share 0) and the first step (share 1)
+    let snext = 1
+    if step > 0
+      let snext = (target - m_full) / (m_one - m_full)
+    end
+    if have_hi = 1
+      if have_lo = 1
+        let snext = s_hi + (target - m_hi) * (s_lo - s_hi) / (m_lo - m_hi)
       end
     end
 
     alterparam share = $&snext
     reset
-    tran 2p 6.1n 0 50p
+    tran 2p $&tstop 0 100p
     let vhalf = v(vdd)[0] / 2
     let split = v(rbl) - v(rblb)
-    meas tran split_sae find split when v(sae)=$&vhalf rise=2
+    meas tran split_first find split when v(sae)=$&vhalf rise=1
+    meas tran split_sae find split when v(sae)=$&vhalf rise=1 td=$&tsecond
     meas tran dout_end find v(dout) at=$&tdecide
 
     * margin is positive when the split favours the stored bit
     let margin = split_sae * (2 * datum - 1)
+    if step = 0
+      let m_full = split_first * (2 * datum - 1)
+      let m_one = margin
+      let full_sum = full_sum + m_full / 2
+    end
     let correct = 0
     if dout_end > vhalf
       if datum = 1
@@ -177,58 +209,55 @@ while pol < 2
       end
     end
     echo "step data=$&datum share=$&snext margin=$&margin correct=$&correct"
-    if step = 0
-      let m_full = margin
-      let full0 = full0 + margin / 2
-    end
 
-    * keep the full-swing read out of the bracket, or a first miss at share 1
-    * leaves the bisection starting from the full split
-    if step > 0
-      if correct = 1
-        if have_hi = 0
-          let have_hi = 1
-          let m_hi = margin + 1
-        end
-        if margin < m_hi
-          let m_hi = margin
-          let s_hi = snext
-        end
-      else
-        if have_lo = 0
-          let have_lo = 1
-          let m_lo = margin - 1
-        end
-        if margin > m_lo
-          let m_lo = margin
-          let s_lo = snext
-        end
+    if correct = 1
+      if have_hi = 0
+        let have_hi = 1
+        let m_hi = margin + 1
+      end
+      if margin < m_hi
+        let m_hi = margin
+        let s_hi = snext
+      end
+    else
+      if have_lo = 0
+        let have_lo = 1
+        let m_lo = margin - 1
+      end
+      if margin > m_lo
+        let m_lo = margin
+        let s_lo = snext
       end
     end
     let step = step + 1
+
+    * stop once the bracket is narrow
+    if have_hi + have_lo = 2
+      if abs(m_hi - m_lo) < narrow
+        let step = nsteps
+      end
+    end
   end
 
   * smallest margin read correctly, with its bracket
-  if have_hi = 1
-    if have_lo = 1
-      let found = found + 1
-      echo "threshold data=$&datum bracket=$&m_lo,$&m_hi"
-      if pol = 0
-        let need1 = m_hi
-      else
-        let need0 = m_hi
-      end
+  if have_hi + have_lo = 2
+    let found = found + 1
+    echo "threshold data=$&datum bracket=$&m_lo,$&m_hi"
+    if pol = 0
+      let need1 = m_hi
+    else
+      let need0 = m_hi
     end
   end
   let pol = pol + 1
 end
 
 * a search that never bracketed its flip prints no figure
+let split_at_sae_mv = 1000 * full_sum
+echo "split_at_sae_mv = $&split_at_sae_mv"
 if found = 2
   let min_split_mv = 1000 * max(need0, need1)
-  let split_full_mv = 1000 * full0
   echo "min_split_mv = $&min_split_mv"
-  echo "split_full_mv = $&split_full_mv"
 end
 .endc
 
