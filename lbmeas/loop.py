@@ -41,7 +41,16 @@ def loop_figures(frequency, ratio):
     if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0):
         raise LoopError("the return ratio has zero or non-finite points")
     gain_db = 20 * np.log10(magnitude)
+    phase = unwrapped_phase_deg(ratio)
     if gain_db[0] <= 0:
+        # A loop of the wrong sign that never reaches 0 dB has no crossing, but its phase
+        # already sits at -180 degrees, which leaves it no margin at all.
+        if np.cos(np.radians(phase[0])) < 0 and np.all(gain_db <= 0):
+            return {
+                "loop_gain_db": float(gain_db[0]),
+                "unity_hz": float("nan"),
+                "phase_margin_deg": float(180 + phase[0]),
+            }
         raise LoopError(f"the loop gain starts at {gain_db[0]:.2f} dB and never reaches 0 dB")
 
     falling = np.nonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0))[0]
@@ -53,7 +62,6 @@ def loop_figures(frequency, ratio):
     log_f = np.log10(frequency)
     share = gain_db[index] / (gain_db[index] - gain_db[index + 1])
     log_unity = log_f[index] + share * (log_f[index + 1] - log_f[index])
-    phase = unwrapped_phase_deg(ratio)
     phase_unity = phase[index] + share * (phase[index + 1] - phase[index])
     return {
         "loop_gain_db": float(gain_db[0]),
@@ -97,7 +105,10 @@ def main():
     frequency, ratio = return_ratio(os.path.join(folder, "loop_ac.txt"), "loop_re", "loop_im")
     figures = loop_figures(frequency, ratio)
     print_figure("loop_gain_db", figures["loop_gain_db"])
-    print_figure("unity_ghz", figures["unity_hz"] / 1e9)
+    if np.isfinite(figures["unity_hz"]):
+        print_figure("unity_ghz", figures["unity_hz"] / 1e9)
+    else:
+        print("the loop has the wrong sign and never reaches 0 dB", file=sys.stderr)
     print_figure("phase_margin_deg", figures["phase_margin_deg"])
 
     # the common-mode loop is expected to stay below 0 dB, so only its gain is taken
@@ -106,11 +117,15 @@ def main():
     print_figure("cm_loop_gain_db", float(20 * np.log10(np.abs(ratio_cm[0]))))
     print_figure("cm_loop_peak_db", float(20 * np.log10(np.max(np.abs(ratio_cm)))))
 
+    # an unsettled step leaves settling_ns unprinted, so its row fails as not measured
     path = os.path.join(folder, "settle.txt")
     waves = read_wrdata(path)
     time = column(waves, "time", path)
     difference = column(waves, "gate_difference", path)
-    print_figure("settling_ns", settling_time(time, difference) * 1e9)
+    try:
+        print_figure("settling_ns", settling_time(time, difference) * 1e9)
+    except LoopError as error:
+        print(f"no settling time: {error}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -33,7 +33,7 @@ def write_table(path, columns):
     np.savetxt(path, table, header=header, comments="", fmt="%.9e")
 
 
-def make_run(folder, flip_read=None, flip_cell=None, reset_one=False, narrow=None):
+def make_run(folder, flip_read=None, flip_cell=None, reset_one=False, narrow=None, drifting=True):
     """Tables of an ideal checkerboard run, with optional faults.
 
     flip_read = (edge, bit), flip_cell = (edge, row, column), narrow = (edge, column, split in V).
@@ -108,7 +108,8 @@ def make_run(folder, flip_read=None, flip_cell=None, reset_one=False, narrow=Non
     start = edge_time(35) + PERIOD
     ramp = np.clip((time - start) / 25e-9, 0, 1) - np.clip((time - start - 25e-9) / 25e-9, 0, 1)
     idle["v(xdut.held)"] = VDD - 0.002 * ramp
-    idle["v(xdut.floating)"] = 0.9 + 0.1 * ramp
+    if drifting:
+        idle["v(xdut.floating)"] = 0.9 + 0.1 * ramp
     write_table(folder / "checkerboard_idle.txt", idle)
 
 
@@ -130,6 +131,15 @@ def test_clean_run(tmp_path):
     assert figures["split_at_sae_mv"] == pytest.approx(200, abs=3)
     assert floating == ["v(xdut.floating)"]
     assert figures["floating_nodes"] == 1
+
+
+@pytest.mark.parametrize("drifting, expected", [(True, 1), (False, 0)])
+def test_floating_count(tmp_path, drifting, expected):
+    print(f"counting floating nets with {expected} drifting probe")
+    make_run(tmp_path, drifting=drifting)
+    figures, floating = cb.measure(tmp_path)
+    assert figures["floating_nodes"] == expected
+    assert len(floating) == expected
 
 
 def test_each_fault_counts_once(tmp_path):

@@ -76,6 +76,14 @@ def test_positive_feedback_has_no_margin():
     assert figures["phase_margin_deg"] <= 0
 
 
+def test_wrong_sign_below_unity_has_no_margin():
+    print("checking a loop of the wrong sign that never reaches 0 dB")
+    weak = [(1e-5, 5e4, 1e-13), (1.0, 1.0, 1e-10)]
+    figures = loop_figures(FREQUENCY, -stages(FREQUENCY, weak))
+    assert figures["loop_gain_db"] < 0
+    assert figures["phase_margin_deg"] == pytest.approx(0, abs=0.5)
+
+
 def test_gain_below_unity_fails():
     print("checking a loop that never reaches 0 dB")
     weak = [(1e-5, 5e4, 1e-13), (1.0, 1.0, 1e-10)]
