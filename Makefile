@@ -6,7 +6,7 @@ CONFIG := signoff/linebuffer.toml
 
 GENERATED := build/spice/array.spice build/spice/ctrl.spice
 
-.PHONY: all update test checkerboard signoff clean layout
+.PHONY: all update test checkerboard signoff clean layout crossings offset-plot
 
 LAYOUTS := build/layout/bitcell.gds build/layout/read_column.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -51,3 +51,12 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Sense amplifier at the corner crossings, outside CI
+crossings: all
+	$(SIGNOFF) sim crossings/crossings.toml bias loop offset --samples 0 --out build/crossings
+
+# Offset before and after cancellation for one mismatch seed, for the datasheet
+offset-plot: all
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 2 --out build/offset_plot
+	$(PYTHON) -m lbmeas.offset_plot build/offset_plot/spec/offset/tt_sample_1 build/offset_plot/both doc/offset_before_after.png

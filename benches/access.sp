@@ -162,14 +162,17 @@ foreach edge 3 4
 end
 
 * write events of edge 3, row 3, and the end of its read
+* The targets are taken from 0.35 periods on, after the last write of the cycle before has ended.
 let from = 3.75*tp
-meas tran wde_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wde) val=$&h td=$&from rise=1
-meas tran wwl_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl3) val=$&h td=$&from rise=1
-meas tran wwl_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl3) val=$&h td=$&from fall=1
-meas tran wde_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wde) val=$&h td=$&from fall=1
-meas tran rwl_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.rwl0) val=$&h td=$&from fall=1
-meas tran pre_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.pre_b) val=$&h td=$&from fall=1
-meas tran az_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.az) val=$&h td=$&from rise=1
+let after = 4.1*tp
+meas tran wde_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wde) val=$&h td=$&after rise=1
+meas tran wwl_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl3) val=$&h td=$&after rise=1
+meas tran wwl_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl3) val=$&h td=$&after fall=1
+meas tran wde_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wde) val=$&h td=$&after fall=1
+meas tran rwl_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.rwl0) val=$&h td=$&after fall=1
+meas tran sae_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.sae) val=$&h td=$&after fall=1
+meas tran pre_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.pre_b) val=$&h td=$&after fall=1
+meas tran az_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.az) val=$&h td=$&after rise=1
 let from = 2.75*tp
 meas tran reg trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.re) val=$&h td=$&from rise=1
 
@@ -195,6 +198,8 @@ let v1 = c2d*ns
 echo "t_dout_ns = $&v1"
 let v1 = rwl_fall*ns
 echo "t_rwl_fall_ns = $&v1"
+let v1 = sae_fall*ns
+echo "t_sae_fall_ns = $&v1"
 let v1 = pre_fall*ns
 echo "t_pre_fall_ns = $&v1"
 let v1 = az_rise*ns
@@ -207,6 +212,8 @@ let v1 = wwl_fall*ns
 echo "t_wwl_fall_ns = $&v1"
 let v1 = wde_fall*ns
 echo "t_wde_fall_ns = $&v1"
+let v1 = (wde_rise - sae_fall)*ns
+echo "write_after_sense_ns = $&v1"
 let v1 = az_margin*ns
 echo "az_margin_ns = $&v1"
 let v1 = pre_margin*ns

@@ -29,17 +29,20 @@ vrblb rblb 0 pwl(0 {vdd} 6n {vdd} 6.1n {vdd-2m} 12n {vdd-2m} 12.1n {vdd} 19n {vd
 
 xsa rbl rblb az azb sae rst_n dout vbn vdd vss sense_amp
 
-* estimated wire loads inside the sense amplifier, until the drawn column gives them: the
-* preamplifier outputs run about 30 um from the loads past the switches and pairs to the latch
-* inputs, the storage nodes about 8 um, each latch node about 5 um, all at 0.13 fF/um
-cwire_outp xsa.xcore.outp vss 4f
-cwire_outn xsa.xcore.outn vss 4f
-cwire_holdp xsa.auxp vss 1f
-cwire_holdn xsa.auxn vss 1f
-cwire_sa_p xsa.xcore.sa_p vss 0.7f
-cwire_sa_n xsa.xcore.sa_n vss 0.7f
-cwire_xp xsa.xcore.xp vss 0.7f
-cwire_xn xsa.xcore.xn vss 0.7f
+* wire loads inside the sense amplifier, from the extracted read column (signoff extract
+* signoff/read_column.toml read_column), with the coupling across each pair as its own capacitor
+cwire_outp xsa.xcore.outp vss 6f
+cwire_outn xsa.xcore.outn vss 5.96f
+ccouple_out xsa.xcore.outp xsa.xcore.outn 0.48f
+cwire_holdp xsa.auxp vss 4.59f
+cwire_holdn xsa.auxn vss 6.79f
+ccouple_hold xsa.auxp xsa.auxn 0.64f
+cwire_sa_p xsa.xcore.sa_p vss 5.27f
+cwire_sa_n xsa.xcore.sa_n vss 5.12f
+ccouple_sa xsa.xcore.sa_p xsa.xcore.sa_n 1.33f
+cwire_xp xsa.xcore.xp vss 2.16f
+cwire_xn xsa.xcore.xn vss 2.14f
+ccouple_x xsa.xcore.xp xsa.xcore.xn 0.49f
 
 * second run: auxiliary gates tied to one source, so that the open gain has no feedback
 * through the auxiliary pair's gate-drain capacitance

@@ -36,25 +36,32 @@ vinject_n inject_n 0 dc 0 ac {common-0.5}
 xclosed rbl rbl az azb sae rst_n dout_closed vbn vdd vss sense_amp
 .ic v(xclosed.auxp)={vstart+0.01} v(xclosed.auxn)={vstart-0.01}
 
-* estimated wire loads inside the sense amplifier, until the drawn column gives them: the
-* preamplifier outputs run about 30 um from the loads past the switches and pairs to the latch
-* inputs, the storage nodes about 8 um, each latch node about 5 um, all at 0.13 fF/um
-cwire_open_outp xopen.outp vss 4f
-cwire_open_outn xopen.outn vss 4f
-cwire_open_holdp holdp vss 1f
-cwire_open_holdn holdn vss 1f
-cwire_open_sa_p xopen.sa_p vss 0.7f
-cwire_open_sa_n xopen.sa_n vss 0.7f
-cwire_open_xp xopen.xp vss 0.7f
-cwire_open_xn xopen.xn vss 0.7f
-cwire_closed_outp xclosed.xcore.outp vss 4f
-cwire_closed_outn xclosed.xcore.outn vss 4f
-cwire_closed_holdp xclosed.auxp vss 1f
-cwire_closed_holdn xclosed.auxn vss 1f
-cwire_closed_sa_p xclosed.xcore.sa_p vss 0.7f
-cwire_closed_sa_n xclosed.xcore.sa_n vss 0.7f
-cwire_closed_xp xclosed.xcore.xp vss 0.7f
-cwire_closed_xn xclosed.xcore.xn vss 0.7f
+* wire loads inside the sense amplifier, from the extracted read column (signoff extract
+* signoff/read_column.toml read_column), with the coupling across each pair as its own capacitor
+cwire_open_outp xopen.outp vss 6f
+cwire_open_outn xopen.outn vss 5.96f
+ccouple_open_out xopen.outp xopen.outn 0.48f
+cwire_open_holdp holdp vss 4.59f
+cwire_open_holdn holdn vss 6.79f
+ccouple_open_hold holdp holdn 0.64f
+cwire_open_sa_p xopen.sa_p vss 5.27f
+cwire_open_sa_n xopen.sa_n vss 5.12f
+ccouple_open_sa xopen.sa_p xopen.sa_n 1.33f
+cwire_open_xp xopen.xp vss 2.16f
+cwire_open_xn xopen.xn vss 2.14f
+ccouple_open_x xopen.xp xopen.xn 0.49f
+cwire_closed_outp xclosed.xcore.outp vss 6f
+cwire_closed_outn xclosed.xcore.outn vss 5.96f
+ccouple_closed_out xclosed.xcore.outp xclosed.xcore.outn 0.48f
+cwire_closed_holdp xclosed.auxp vss 4.59f
+cwire_closed_holdn xclosed.auxn vss 6.79f
+ccouple_closed_hold xclosed.auxp xclosed.auxn 0.64f
+cwire_closed_sa_p xclosed.xcore.sa_p vss 5.27f
+cwire_closed_sa_n xclosed.xcore.sa_n vss 5.12f
+ccouple_closed_sa xclosed.xcore.sa_p xclosed.xcore.sa_n 1.33f
+cwire_closed_xp xclosed.xcore.xp vss 2.16f
+cwire_closed_xn xclosed.xcore.xn vss 2.14f
+ccouple_closed_x xclosed.xcore.xp xclosed.xcore.xn 0.49f
 
 .control
 set wr_singlescale

@@ -42,18 +42,18 @@ cclk clk vss 4f
 cclk_ctrl clk_ctrl vss 43f
 cre re vss 4f
 crwl_en rwl_en vss 6f
-* the other 15 columns' gate load and 68 um of wire at 0.2 fF/um: pre_b 8.7 fF a column
-* (three PMOS), az 2.9 fF (two dummies), azb 5.7 fF (two switches), sae 10.5 fF (latch tail
-* and four reset gates)
-cpre_b pre_b vss 144f
-caz az_tg vss 58f
-cazb azb_tg vss 100f
-csae sae vss 172f
-* wordline: 15 cells' read gates at 1.5 fF and 48 um of wire
-cwl rwl vss 32f
-* bitline wire with 15 unselected cells
-cbl rbl vss 14f
-cblb rblb vss 14f
+* the other 15 columns' gate load and the wire each drawn column holds, and 20 um from the
+* timing generator: pre_b 8.7 + 1.3 fF a column (three PMOS), az 2.9 + 1.6 fF (two dummies),
+* azb 5.7 + 1.6 fF (two switches), sae 10.5 + 4.6 fF (latch tail and four reset gates)
+cpre_b pre_b vss 154f
+caz az_tg vss 71f
+cazb azb_tg vss 114f
+csae sae vss 230f
+* wordline: 15 cells' read gates at 1.5 fF and the 1.6 fF of wire each drawn cell holds
+cwl rwl vss 47f
+* 15 unselected drawn cells: 0.64 fF of wire and about 0.35 fF of junction each
+cbl rbl vss 15f
+cblb rblb vss 15f
 * read data wire to the output flop, and its D pin
 cdout dout vss 12f
 
@@ -86,17 +86,23 @@ bsplit_c vss rblb i = {min(share,1)*data} * i(vsense_c) * v(gate)
 breverse_t rblb vss i = {max(share-1,0)*(1-data)} * i(vsense_t) * v(gate)
 breverse_c rbl vss i = {max(share-1,0)*data} * i(vsense_c) * v(gate)
 
-* estimated wire loads inside the sense amplifier, until the drawn column gives them: the
-* preamplifier outputs run about 30 um from the loads past the switches and pairs to the latch
-* inputs, the storage nodes about 8 um, each latch node about 5 um, all at 0.13 fF/um
-cwire_outp xsa.xcore.outp vss 4f
-cwire_outn xsa.xcore.outn vss 4f
-cwire_holdp xsa.auxp vss 1f
-cwire_holdn xsa.auxn vss 1f
-cwire_sa_p xsa.xcore.sa_p vss 0.7f
-cwire_sa_n xsa.xcore.sa_n vss 0.7f
-cwire_xp xsa.xcore.xp vss 0.7f
-cwire_xn xsa.xcore.xn vss 0.7f
+* wire loads inside the sense amplifier, from the extracted read column (signoff extract
+* signoff/read_column.toml read_column), with the coupling across each pair as its own capacitor
+cwire_outp xsa.xcore.outp vss 6f
+cwire_outn xsa.xcore.outn vss 5.96f
+ccouple_out xsa.xcore.outp xsa.xcore.outn 0.48f
+cwire_holdp xsa.auxp vss 4.59f
+cwire_holdn xsa.auxn vss 6.79f
+ccouple_hold xsa.auxp xsa.auxn 0.64f
+cwire_sa_p xsa.xcore.sa_p vss 5.27f
+cwire_sa_n xsa.xcore.sa_n vss 5.12f
+ccouple_sa xsa.xcore.sa_p xsa.xcore.sa_n 1.33f
+cwire_xp xsa.xcore.xp vss 2.16f
+cwire_xn xsa.xcore.xn vss 2.14f
+ccouple_x xsa.xcore.xp xsa.xcore.xn 0.49f
+* the drawn column's own wire on the read bitlines
+cwire_rbl rbl vss 8.14f
+cwire_rblb rblb vss 8.07f
 
 * auxiliary gates start away from their settled value
 .ic v(xsa.auxp)={vdd-0.53} v(xsa.auxn)={vdd-0.57}

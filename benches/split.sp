@@ -43,20 +43,15 @@ cclk clk vss 4f
 cclk_ctrl clk_ctrl vss 43f
 cre re vss 4f
 crwl_en rwl_en vss 6f
-* the other 15 columns' gate load and 68 um of wire at 0.2 fF/um: pre_b 8.7 fF a column
-* (three PMOS), az 2.9 fF (two dummies), azb 5.7 fF (two switches), sae 10.5 fF (latch tail
-* and four reset gates)
-cpre_b pre_b vss 144f
-caz az vss 58f
-cazb azb vss 100f
-csae sae vss 172f
-* wordline: 15 cells' read gates at 1.5 fF and 48 um of wire
-cwl rwl vss 32f
-* bitline wire and its coupling to the idle write bitline
-cbl rbl vss 8f
-cblb rblb vss 8f
-ccouple_t rbl vdd 1.6f
-ccouple_c rblb vdd 1.6f
+* the other 15 columns' gate load and the wire each drawn column holds, and 20 um from the
+* timing generator: pre_b 8.7 + 1.3 fF a column (three PMOS), az 2.9 + 1.6 fF (two dummies),
+* azb 5.7 + 1.6 fF (two switches), sae 10.5 + 4.6 fF (latch tail and four reset gates)
+cpre_b pre_b vss 154f
+caz az vss 71f
+cazb azb vss 114f
+csae sae vss 230f
+* wordline: 15 cells' read gates at 1.5 fF and the 1.6 fF of wire each drawn cell holds
+cwl rwl vss 47f
 * read data wire to the output flop, and its D pin
 cdout dout vss 12f
 
