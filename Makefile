@@ -6,7 +6,7 @@ CONFIG := signoff/linebuffer.toml
 
 GENERATED := build/spice/array.spice build/spice/ctrl.spice
 
-.PHONY: all update test checkerboard signoff clean layout crossings offset-plot
+.PHONY: all update test checkerboard signoff clean layout crossings offset-plot layout-plots
 
 LAYOUTS := build/layout/bitcell.gds build/layout/read_column.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -60,3 +60,9 @@ crossings: all
 offset-plot: all
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 2 --out build/offset_plot
 	$(PYTHON) -m lbmeas.offset_plot build/offset_plot/spec/offset/tt_sample_1 build/offset_plot/both doc/offset_before_after.png
+
+# Pictures of the drawn cells for the README, with the klayout module's Python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-plots: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/bitcell.gds doc/bitcell_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/read_column.gds doc/read_column_layout.png

@@ -110,8 +110,8 @@ only 0.2 ns before sae leave a gain of 0.55 to 1.04 at sae. The latch offset and
 the switches' charge-injection mismatch then reach the input almost undivided,
 and the offset sigma was 10.8 mV at tt over ten samples against 5 mV. This is
 the failure that the second review predicted for the plan's timing. The
-attempts made against it are listed under "Offset attempts" below; the row
-stays open.
+attempts made against it are listed under "Offset attempts" below, and the
+fifth, which met the row, under "Gain at sae (attempt 5)".
 
 Offset search bracket
 ---------------------
@@ -146,11 +146,15 @@ fs. The benches judge the decision at 6.05 ns.
 Latch offset
 ------------
 
-The latch offset is set mainly by the cross-coupled NMOS pair, not by the latch
-input pair. A longer input pair (L 0.6) gained nothing and a longer
-cross-coupled pair made it worse. The cross-coupled NMOS is now W 8 in eight
-fingers and the PMOS W 4, which took the offset sigma at tt from 6.5 to 4.8 mV
-with the later sae.
+An earlier note put most of the latch offset on the cross-coupled NMOS pair.
+A mismatch run of the latch alone (the latch bench, 30 samples at tt, the
+preamplifier outputs forced through 1 Ohm) shows the opposite. With the input
+pair at W 2, L 0.3 the offset sigma is 8.8 mV. Widening the cross-coupled NMOS
+to W 16 or the PMOS to W 8 leaves it unchanged, while the input pair at W 4 gives
+5.8 mV, at L 0.6 5.8 mV and at L 1.2 4.4 mV. The input pair sets the latch offset,
+and each of these changes adds gate load to the preamplifier outputs, so the
+latch was left at W 2, L 0.3 and the latch offset is divided by the gain at sae
+instead.
 
 Offset attempts
 ---------------
@@ -193,6 +197,14 @@ sae's 50% point, set by the bench's own sae edge.
      - 5.80 mV; 4.91 mV over thirty samples with the fixed split source
      - 1.64 / 10.19 / 5.92 / 1.87 mV over thirty samples (whole signoff run
        of commit 7e17875)
+   * - 5
+     - sae after the wordline ends, behind an RC hold (see "Gain at sae
+       (attempt 5)"), offset bench driven by the timing generator, extracted
+       wire loads
+     - 0.64 to 0.96 ns
+     - 2.60 mV over thirty samples
+     - 1.94 / 3.39 / 3.31 / 2.10 mV over thirty samples (CI run of commit
+       584fea6)
 
 Attempt 3 showed that the ss offset, about +15 mV in every sample, does not
 come from latch speed; its cause is not found. At ff and sf the gain at sae
@@ -218,3 +230,394 @@ them for lack of memory. Each macro run holds about 3.5 GB, with or without
 KLU, because every kit transistor carries its own model card. CI now starts
 one parallel run for each 4 GB of free memory, and never more than one for
 each core.
+
+Sense amplifier budget before sizing
+------------------------------------
+
+Each term of the plan's budget was measured on the first-cut sense amplifier
+and timing generator, with the estimated wire loads, before any device was
+changed. T, A1, the output time constant tau (AC, auxiliary gates tied), the
+preamplifier offset Vos1 (auxiliary gates at one level) and the switches'
+injection step come from the bias bench, the latch offset from the latch bench
+(the preamplifier outputs forced through 1 Ohm at their common mode), and A_sae,
+the offset sigma and mean from the offset bench driven by the timing generator.
+Every figure is a mean or a sigma over 30 schematic mismatch samples
+(`signoff sim signoff/linebuffer.toml bias latch offset --corner
+tt,ss,ff,sf,fs --samples 30` on commit c09e3f2 with the new benches; python3 -m
+lbmeas.budget prints the table).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T
+     - A1
+     - A_sae
+     - tau (ns)
+     - Vos1 (mV)
+     - latch (mV)
+     - injection (mV)
+     - predicted (mV)
+     - measured sigma / mean (mV)
+   * - tt
+     - 3.46
+     - 5.04
+     - 0.85
+     - 0.267
+     - 5.95
+     - 8.78
+     - 1.49
+     - 14.4
+     - 4.71 / -0.68
+   * - ss
+     - 3.88
+     - 6.07
+     - 1.31
+     - 0.294
+     - 5.84
+     - 8.28
+     - 1.20
+     - 9.1
+     - 1.51 / -0.02
+   * - ff
+     - 3.04
+     - 4.28
+     - 0.63
+     - 0.240
+     - 6.01
+     - 9.72
+     - 1.72
+     - 20.3
+     - 9.17 / -0.58
+   * - sf
+     - 2.96
+     - 4.27
+     - 0.73
+     - 0.263
+     - 6.11
+     - 8.62
+     - 1.43
+     - 16.0
+     - 5.33 / 0.18
+   * - fs
+     - 3.74
+     - 5.77
+     - 1.16
+     - 0.275
+     - 5.81
+     - 8.34
+     - 1.50
+     - 10.6
+     - 1.81 / -0.01
+
+The latch term (latch offset over A_sae) is the largest at every corner,
+followed by the preamplifier term (A1 / A_sae times Vos1 / (1 + T)). The gain at
+sae is 0.6 to 1.3, so the first cut amplified almost nothing before it decided.
+The expression overstates the measured sigma by two to three times at every
+corner, because the latch keeps integrating the preamplifier output after sae's
+50% point, so the gain that divides the latch offset is larger than A_sae.
+Its ranking of the corners (ff, sf, tt, fs, ss) is the measured one.
+
+Offset mean at ss
+-----------------
+
+The offset bench of the first cut, with its own buffered edges, gave a mean of
++2.5 mV at ss. The same sense amplifier under the bench driven by the timing
+generator gives -0.02 mV (sigma 1.51 mV over 30 samples), so the mean is a
+property of the old bench's drive and not of the circuit. Runs of the old bench
+at ss over 30 samples narrowed it down without isolating one element: starting
+both auxiliary gates at one level left +2.53 mV, letting az fall 0.15 ns after
+azb rose left +2.47 mV, and moving its sae 0.45 ns after the wordline (with the
+wordline held on) raised it to +16.3 mV. The old bench drove the wordline and
+sae from bench buffers, so each edge was far sharper than the macro's, and it
+held the auto-zero for 3 ns only. Which of these sets the mean was not
+isolated. The offset bench now takes every edge from the timing generator.
+
+Gain at sae (attempt 5)
+-----------------------
+
+The budget above asked for A_sae of 3 or more, so the read was rebuilt around
+the preamplifier's settling rather than around gate delays. The wordline window
+now closes at stage 3, before sae, and the sense window opens at stage 4, so the
+split stops growing and holds while the preamplifier output settles towards A1
+times the split. Stage 4 is a minimum inverter driving a 26 um res_high_po
+(the loads' type) into an NMOS gate capacitance, so the hold tracks the loads'
+resistance, and stage 5 (the sae pulse) is lengthened to L 1.5 so the latch
+still resolves within it. Each step was checked on the nominal sample of the
+offset bench (gain) and on the access bench at ss (clock-to-data, schematic
+unless stated):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - A_sae tt / ff / sf
+     - clock_to_data at ss
+   * - first cut
+     - 0.85 / 0.63 / 0.73 (30-sample means)
+     - 2.98 ns
+   * - sae after the wordline ends, RC hold W 2, L 0.5
+     - 3.82 / 2.86 / 3.04
+     - 3.58 ns
+   * - output latch devices doubled, sae driver 1.5 times wider, stage 2 and
+       3 at minimum length, hold W 3, L 0.6
+     - 3.77 / 3.23 / 3.29
+     - 3.32 ns
+   * - stage 1 made an RC delay and the az, azb and pre_b drivers widened,
+       so rwl 10% stays 0.2 ns behind them at ff
+     - about the same
+     - 3.37 ns
+   * - the drawn bitcell and read column, extracted
+     - (not rerun)
+     - 3.76 ns
+   * - wordline pulse restored (stage 2 L 0.4, stage 3 L 0.3), hold W 3,
+       L 0.8, extracted wire loads on the sense amplifier
+     - 3.72 / 3.11 / 3.31
+     - 3.90 ns, extracted (CI run of commit 584fea6)
+
+The same terms on the final design, with the extracted wire loads on the
+sense amplifier's nets (bias and latch benches over 30 samples at each corner on
+commit 584fea6, offset figures from the CI run of that commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T
+     - A1
+     - A_sae
+     - tau (ns)
+     - Vos1 (mV)
+     - latch (mV)
+     - injection (mV)
+     - predicted (mV)
+     - measured sigma / mean (mV)
+   * - tt
+     - 3.44
+     - 5.13
+     - 3.88
+     - 0.333
+     - 6.02
+     - 8.83
+     - 1.31
+     - 3.12
+     - 2.60 / -0.56
+   * - ss
+     - 3.86
+     - 6.15
+     - 5.29
+     - 0.363
+     - 5.94
+     - 8.32
+     - 1.07
+     - 2.26
+     - 1.94 / 0.22
+   * - ff
+     - 3.02
+     - 4.39
+     - 3.18
+     - 0.302
+     - 6.03
+     - 9.75
+     - 1.49
+     - 3.96
+     - 3.39 / -0.95
+   * - sf
+     - 2.93
+     - 4.34
+     - 3.16
+     - 0.328
+     - 6.14
+     - 8.63
+     - 1.25
+     - 3.66
+     - 3.31 / -0.39
+   * - fs
+     - 3.72
+     - 5.89
+     - 5.13
+     - 0.340
+     - 5.91
+     - 8.38
+     - 1.32
+     - 2.37
+     - 2.10 / 0.01
+
+With A_sae above 3 the expression now lands within 20% of the measured sigma.
+The latch term still leads at every corner, then the preamplifier term.
+
+The ss corner holds more gain than it needs (5.3), because its gate delays and
+its high resistance both lengthen the interval, and ff, with the lowest A1
+(4.3), sets the hold. That spread is what clock-to-data pays.
+
+Regression across the two polarities
+------------------------------------
+
+gain_at_sae was first the slope of one straight line through the search steps
+of both polarities. Each polarity reads a different bitline and carries its
+own intercept, so the pooled line gave 1.46 where each polarity's own slope
+was 3.8. The bench now removes each polarity's mean before it takes the slope.
+
+Offset search timing measures
+-----------------------------
+
+One sample at ff lost its wordline rise, because ``rise=2`` counted crossings
+from time zero and the first read's wordline crossed only once at vhalf. Every
+measure of the measured read now starts at the second clock edge
+(``td``) and takes its first crossing.
+
+Short sae pulse
+---------------
+
+With sae moved after the wordline's end, the sense window (stage 4 to stage 5)
+lasted only one long inverter, and sae peaked at 1.2 V, so the latch never
+resolved and every step read 0. Stage 5 is now L 1.5.
+
+Wordline margin at ff
+---------------------
+
+Shortening stage 1 to pay for the later sae left rwl 10% only 0.07 to 0.10 ns
+behind az at ff, where every gate delay is shortest, against 0.2 ns. Stage 1 is
+now a small RC delay (13 um of res_high_po into a gate), which holds nearly the
+same time at ff and ss, and the az, azb and pre_b drivers are wider. The margin
+is 0.19 to 0.21 ns at ff and 0.38 to 0.46 ns at ss.
+
+Write wordline before wde
+-------------------------
+
+Once wde waited for the read to end, the write wordline rose 0.1 to 0.2 ns
+before the write drivers at ss. The write chain's stage 4 was lengthened to
+L 1.4, but wde moved later with the read as well, and wwl still rises 0.08 to
+0.13 ns before wde at ss (CI run of commit 584fea6). The write bitlines are
+then both at vdd, so the write wordline only reads the row it is about to
+write, and the checkerboard writes correctly at every corner. This is still
+short of the plan's order.
+
+Split on a short wordline
+-------------------------
+
+With stages 2 and 3 at minimum length the wordline pulse was so short that the
+split bench gave 30 mV at ss, and the split at sae fell from 394 to 165 mV at tt
+when the wordline load rose from 32 to 47 fF. The two stages are back at L 0.4
+and L 0.3.
+
+Probes on the extracted column
+------------------------------
+
+After the read column was drawn, the idle probes on its inner nets counted ten
+floating nets. The extracted column is flat, so ``xread0.xsense.xcore.outp``
+became ``xread0.xsense_xcore_outp`` and each probe made a new node of its own.
+The probes and the saved vectors now use the extracted names.
+
+Bench parameters and --at
+-------------------------
+
+``signoff sim --at NAME=VALUE`` adds a ``.param`` line ahead of the deck, and
+the deck's own ``.param`` of the same name, later in the file, wins. The offset
+plot therefore reruns the signoff deck with the parameter changed in a copy.
+
+Latch offset of the drawn column
+--------------------------------
+
+The first drawn column carried 11 fF of wire on each latch node and 9.7 fF on
+each preamplifier output, against estimates of 0.7 and 4 fF, and its sense to
+dout at ss rose from 0.90 to 1.20 ns. The bitline rblb also coupled 1.84 fF
+into the storage node auxn against 0.73 fF from rbl into auxp. The latch was
+drawn closer and the output runs spaced, which brought the latch nodes to
+6.6 fF, the outputs to 6.5 fF (0.48 fF across the pair) and the bitline coupling
+to 0.24 and 0.31 fF; sense to dout at ss is 1.15 ns.
+
+Dummies of the pairs
+--------------------
+
+LVS keeps a dummy whose drain and source are shorted but whose gate is on
+another net. The first drawn column tied each dummy's gate to the drain strip
+beside it, which put the input pair's dummies on outn and the auxiliary pair's
+on outp. Each dummy is now a device of its own with every terminal on vss.
+
+Drawing the bitcell
+-------------------
+
+The bitcell failed DRC and LVS in these ways before it passed:
+
+- local-interconnect contacts placed off the li grid (li.5); the contacts are
+  now on the li centre lines,
+- the n-well overhang of the pull-ups, which set the cell's height at 2.74 um,
+- a substrate tap too close to a contact (licon.14), moved,
+- via1 painted at 0.26 um instead of the via size, and implant corners and gaps
+  between the p and n select layers, now drawn as mask hints after a
+  ``snap internal``,
+- rail contacts 0.1 um in from the cell edge, so that mirrored cells share them,
+- a cell saved under the generator's name, now named with ``cellname`` before
+  a plain save.
+
+Drawing the read column
+-----------------------
+
+The read column failed in these ways before it passed:
+
+- substrate taps 0.2 um short of the cell edges, and a vss rail 0.85 um below
+  the resistor heads (poly.9),
+- a via on a switch's own diffusion strip (met1.2) and storage-node tracks too
+  close together (met2.2),
+- ``move`` does not move subcells, and the resistor generator ignores its
+  ``dummy`` flag, so the dummy strips are drawn as resistors of their own,
+- a single gate finger below L 0.26 gets contacts on one side only, so the
+  two-finger reset device needed a drawn poly bridge,
+- six resistor strips need 5.42 um with their implant, so the loads are two
+  straight 26 um strips between two dummies,
+- the generator centres the cell and not the diffusion, which put devices with
+  a one-sided gate contact off their place,
+- the MIM generator is not symmetric, so the two hold capacitors are turned
+  90 degrees, stacked and mirrored about a horizontal line, and a via2 under a
+  capacitor plate broke capm.8,
+- shorts of rst_n, outp and outn to vdd and an open driver drain in the output
+  rows, each from one misplaced strip or via,
+- the n-well of the outermost PMOS past the 5.00 um edge, so those devices moved
+  in by 0.1 um,
+- signoff reads ``build/layout/read_column.gds`` without rebuilding it, so a
+  check after an edit needs ``make layout`` first,
+- routing the preamplifier outputs on metal3 past the tails raised their load
+  (6.68 fF) and was reverted.
+
+Clock-to-data on the extracted column
+-------------------------------------
+
+The later sae costs clock-to-data at ss, where the gate delays and the high
+resistance both stretch the interval from the wordline to sae (0.9 ns at ss
+against 0.5 ns at ff). Three attempts were made to pay for it:
+
+1. The output latch's devices were doubled and the sae driver widened, which
+   took the schematic figure from 3.58 to 3.32 ns.
+2. Stage 1 was shortened, which the 0.2 ns wordline margin at ff did not allow.
+   It became a small RC delay instead, and the schematic figure settled at
+   3.37 ns.
+3. The drawn column's latch nodes and output runs were redrawn (11 to 6.6 fF
+   and 9.7 to 6.5 fF), which took its sense to dout at ss from 1.20 to 1.15 ns.
+
+On the extracted column the figure is 3.90 ns at -40 C and 3.85 ns at 85 C
+(CI run of commit 584fea6), against 3.5 ns. The
+remaining time sits in the hold that ff needs for its gain at sae and in the
+wiring of the drawn output logic (q and qb alone cost 0.1 ns at ss). The row
+stays open in ``signoff/pending``.
+
+Power on the extracted cells
+----------------------------
+
+The checkerboard at tt draws 2.98 mW on the extracted cells (CI run of commit
+584fea6) against
+2.65 mW with the same circuit on the schematic, so the drawn cells' wiring
+(latch nodes, bitlines, sae and the column-wide lines) adds about 0.3 mW. No
+attempt has been made on it yet, and the row stays open in
+``signoff/pending``.
+
+Preamplifier at sf, 85 C, high resistance
+-----------------------------------------
+
+At the crossing of sf at 85 C with high resistance (``make crossings``, nominal
+sample) the input pair keeps only 42 mV of headroom against 50 mV, A1 falls to
+3.94 and T to 2.74, the auto-zero settles in 1.57 ns against 1.5 ns, and the
+gain at sae is 2.27. Every other crossing meets every limit. The load drop that
+gives A1 and T at ff is what leaves the input pair short of headroom here, so
+no resizing of the loads meets both, and the fix is a bias whose current
+follows the load resistance, which is not built.

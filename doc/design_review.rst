@@ -26,7 +26,9 @@ Findings on the plan
      - Each probed net is held by +10 nA for 25 ns and -10 nA for 25 ns, and
        counts as floating above 50 mV peak to peak.
      - ``checkerboard.floating_nodes`` at every corner (row idle_floating).
-       Planted idle cases (pre_b held high, az held low): *later*.
+       The count itself is covered by a pytest known-answer case on its
+       measurement: a probe table with one drifting net counts 1, and one
+       with none counts 0.
    * - 2
      - At ss and fs, 1.62 V, an NMOS or plain PMOS auto-zero switch is nearly off
        at the preamplifier output level, so the stored offset follows the last
@@ -52,7 +54,10 @@ Findings on the plan
        antisymmetrically, and T is taken from the differences.
      - The loop bench at every corner (row loop_phase_margin) and the
        known-answer test of ``lbmeas.loop`` on a linear two-transconductor
-       model. Planted switch fault: *later*.
+       model. The planted fault that takes one switch to the opposite gate
+       gives a loop of the wrong sign about 40 dB below unity, which the bench
+       prints as a phase margin of about 0 degrees, so the row fails and the
+       fault is caught (CI run of commit 584fea6).
    * - 5
      - The kit's sf section is fast NMOS with slow PMOS in effect, so
        writability was sized at the easy corner and read disturb left uncovered.
@@ -146,12 +151,9 @@ Cases from the second review
      - The preamplifier output time constant keeps A1 at sae well below its
        DC value.
      - serious
-     - None yet. The gain at sae is measured, and four attempts on the
-       latch, the auxiliary pair and the sae delay are in the design notes.
-       The gain at sae is 0.5 to 1.2 and the offset sigma is still above
-       5 mV at ff and sf.
-     - ``offset.a1_at_sae`` and row offset_sigma at every corner, which
-       stands open in ``signoff/pending``.
+     - sae now fires after the wordline has fallen, after a hold whose RC
+       tracks the preamplifier's (finding 20 below).
+     - Rows gain_at_sae and offset_sigma at every corner.
    * - 19
      - A reset during a write clears the address to 0 while wwl_en is still
        high, so row 0 can be overwritten.
@@ -159,3 +161,69 @@ Cases from the second review
      - rst_n forces the wordline enables low inside the timing generator,
        ahead of the address registers.
      - The reset bench (row reset_during_write).
+
+Findings on the first cut
+-------------------------
+
+The first working macro was reviewed against its own benches. Each result
+below names the run that gave it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - sae followed the read wordline by two inverter stages, which shrink at
+       the fast corners while the preamplifier's output time constant does
+       not, so the gain at sae was 0.6 to 1.3 and the latch offset reached
+       the input almost undivided.
+     - serious
+     - The wordline now falls before sae rises, and the interval between
+       them is a poly resistor of the loads' type into a gate capacitance,
+       so the split holds while the preamplifier settles.
+     - Row gain_at_sae (mean of 30 samples, 3 or more) at every corner:
+       means of 3.16 (sf) to 5.29 (ss), taken from the 150 offset runs of the CI run of commit 584fea6 (schematic sense amplifier with extracted wire loads). That run judged the row at tt only (3.88); the row now names all five corners. Row offset_sigma: 1.94 to 3.39 mV, highest at ff, against 5 mV (same run).
+   * - 21
+     - az came from its own gate and fell before azb rose, so the dummies
+       turned on while the switches were still closed and cancelled nothing.
+     - serious
+     - az is made from azb by one inverter.
+     - Row azb_before_az from the offset bench at every corner:
+       0.077 ns or more over all 150 samples (same runs; the row was judged at tt then, 0.091 ns).
+   * - 22
+     - wde had its own chain, so the write bitlines could swing while a read
+       was still being decided.
+     - serious
+     - wde starts only after sae and the precharge release have both
+       ended (a NOR of the two gates the write driver window).
+     - Row write_after_sense (0.1 ns or more at ss, -40 and 85 C):
+       0.40 ns at -40 and 85 C (same run, extracted cells).
+   * - 23
+     - The sense amplifier's internal nets had no wire load.
+     - serious
+     - Estimated wire capacitance on the preamplifier outputs, storage nodes
+       and latch nodes in the offset, loop, bias and latch benches, now set
+       from the extracted column; every macro bench holds the extracted
+       column itself.
+     - Rows gain_at_sae and offset_sigma with those loads; the macro benches
+       on the extracted column.
+   * - 24
+     - The offset and split benches fired sae a fixed 0.23 ns after their own
+       wordline edge, so their figures were not the macro's.
+     - serious
+     - Both benches take every edge from the timing generator, driven by a
+       clock buffer and the read enable register as in the macro, with the
+       other fifteen columns' loads on its outputs.
+     - The split bench's split at sae beside the checkerboard's, in the
+       README: the split bench reads 18 to 44% below the checkerboard at every corner, so this test is not met and the difference is not yet explained.
+   * - 25
+     - The bias was checked only at the CI corners, and two comments on the
+       output level and on sf's resistance were wrong.
+     - minor
+     - Comments corrected; the crossings are run by ``make crossings``.
+     - ``make crossings``, recorded in the design notes: every limit is met except at sf, 85 C, high resistance, where headroom (42 mV), A1 (3.94), T (2.74), settling (1.57 ns) and the gain at sae (2.27) miss.

@@ -84,8 +84,9 @@ def main(arguments):
     steps, figures = parse(log)
     header = (sample / "run.sp").read_text().splitlines()[0].lstrip("* ").strip()
     seed = re.search(r"seed=(\d+)", (sample / "run.sp").read_text())
-    caption = (f"Offset search, schematic sense amplifier, {header}, mismatch seed "
-               f"{seed.group(1) if seed else 'unknown'} ({sample.name})")
+    caption = (f"Offset bench, schematic sense amplifier, {header}, mismatch seed "
+               f"{seed.group(1) if seed else 'unknown'}\n"
+               f"make offset-plot: signoff sim offset --corner tt --samples 2, {sample.name}")
     plot(steps, figures, caption, out)
     return 0
 

@@ -47,8 +47,8 @@ xsa_tail satail sae vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * input pair kept small: its kickback lands on the 27 kOhm preamplifier outputs
 xsa_in_n xn outp satail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xsa_in_p xp outn satail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-* cross-coupled pair at L 0.3, NMOS four and PMOS two times the first width, because its
-* mismatch, not the input pair's, set most of the latch offset
+* cross-coupled pair at L 0.3, NMOS four and PMOS two times the input width, so that the
+* latch resolves within the sae pulse at ss, -40 C
 xsa_nn sa_n sa_p xn vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.45
 xsa_np sa_p sa_n xp vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.45
 xsa_pn sa_n sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=4 ad=0.58 as=0.87 pd=4.58 ps=6.87
@@ -60,7 +60,8 @@ xsa_rxn xn sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xsa_rxp xp sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * latch output buffers
-* equal loads on sa_n and sa_p, whatever state the output latch holds
+* equal loads on sa_n and sa_p, whatever state the output latch holds; twice the minimum
+* width, like the output latch below, to shorten sae to dout at ss
 xset_p set sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xset_n set sa_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclr_p clear sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

@@ -31,9 +31,9 @@ xnwcd wclk wclkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xpwcd wclk wclkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * read delay chain
-* Each stage is a long-channel inverter that sets the delay, then two minimum inverters that restore
-* the edge. Every stage inverts, so the long NMOS and PMOS alternate along the chain and both edges
-* travel at the same speed.
+* Each stage sets its delay with a long-channel inverter, or in stages 1 and 4 with a poly resistor
+* into a gate, then two minimum inverters restore the edge. Every stage inverts, so the long NMOS and
+* PMOS alternate along the chain and both edges travel at the same speed.
 * stage 1 to rm1, the wordline start
 * An RC delay keeps rwl 10% 0.2 ns or more behind az and pre_b at ff, where gate delays are
 * shortest, without adding the same margin again at ss.
@@ -46,7 +46,7 @@ xpr1m rm1 r1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xnr1t rt1 rm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpr1t rt1 rm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* stage 2, spacer
+* stage 2, with stage 3 the wordline pulse: long enough for 100 mV of split at ss
 xnr2l r2a rt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpr2l r2a rt1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnr2m rm2 r2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -37,60 +37,143 @@ which holds the correction for the column's own offset.
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet. All
-were taken from one whole `signoff run signoff/linebuffer.toml`, made by
-`.ci/run` on a clean clone of commit 7e17875, whose verdict was SIGNOFF OPEN.
+All figures below come from one whole `signoff run signoff/linebuffer.toml`,
+made by `.ci/run` on a clean clone of commit 584fea6, whose verdict was
+SIGNOFF OPEN (the bitcell and the read column each ended in SIGNOFF PASS).
 Offset and split figures are taken over 30 mismatch samples with signoff's
 fixed seeds.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| function_typical: checkerboard errors | 0 bits | 0 | tt | met |
-| checkerboard: errors at every corner | 0 bits | 0 | tt, ss, ff, sf, fs | met |
-| idle_floating: floating nodes | 0 | 0 | tt, ss, ff, sf, fs | met |
-| clock_to_data | at most 3.5 ns | 2.975 / 2.982 ns | ss, 1.62 V, -40 / 85 C | met on the schematic |
-| offset_sigma (30 samples) | at most 5 mV | 4.91 / 1.64 / 10.19 / 5.92 / 1.87 mV | tt / ss / ff / sf / fs | missed at ff and sf |
-| min_split (30 samples) | at most 50 mV | 15.97 mV worst sample | tt | met |
-| loop_phase_margin | at least 45 deg | 88.2 deg lowest | ss (tt 93.3, ff 97.3, sf 95.5, fs 90.1) | met |
-| read_snm | at least 120 mV | 348.5 mV | ff, 1.62 V, 85 C | met |
-| power | at most 2.8 mW | 2.636 mW | tt | met |
-| checkerboard_200mhz (stretch) | 0 bits | 0 | tt, 5 ns period | met |
-| offset_sigma_2mv (stretch) | at most 2 mV | 10.19 mV worst | ff | missed |
-| preamp_gain (own) | at least 4 | 4.29 lowest | ff (tt 5.06, ss 6.09, sf 4.33, fs 5.78) | met |
-| loop_gain (own) | at least 3 | 3.07 lowest | sf (tt 3.55, ss 4.00, ff 3.10, fs 3.84) | met |
-| input_headroom (own) | at least 50 mV | 116 mV lowest | sf | met |
-| autozero_settling (own) | at most 1.5 ns | 1.30 ns worst | sf | met |
-| decoder_errors (own) | 0 | 0 | every corner | met |
-| powerup_errors (own) | 0 bits | 0 | tt | met |
-| split_at_sae (own) | at least 100 mV | 399.5 mV lowest | ss (fs 410.8, tt 661.3, sf 672.6, ff 935.3) | met |
-| reset_during_write (own) | 0 bits | 0 | every corner | met |
+The bitcell and the read column are drawn, and signoff simulates their
+extraction (capacitance only) wherever a deck holds them. The run's netlists
+show which benches hold which:
 
-The rows model_agreement, logic_bench, logic_reset, logic_setup_slack,
-logic_hold_slack and logic_route_violations have no bench yet.
+| Bench | Extracted | Schematic |
+|---|---|---|
+| checkerboard, access, reset, powerup | bitcell (all 256), read column (all 16) | timing generator, decoders, write drivers, sense bias, ctrl |
+| split | bitcell (16), read column | timing generator, decoder |
+| offset | bitcell | precharge and sense amplifier, as the specification states, with the extracted column's wire loads added to their nets |
+| loop, bias | | sense amplifier and sense bias, with the same wire loads |
+| snm | bitcell | |
+| decoder | | decoder |
+
+signoff labels every row "on the schematic" because some cells of each deck
+have no layout. The Source column says whether the drawn cells' extraction was
+in the run.
+
+| Row | Limit | Result | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical: checkerboard errors | 0 bits | 0 | tt | extraction | met |
+| checkerboard: errors at every corner | 0 bits | 0 | tt, ss, ff, sf, fs | extraction | met |
+| idle_floating: floating nodes | 0 | 0 | tt, ss, ff, sf, fs | extraction | met |
+| clock_to_data | at most 3.5 ns | 3.90 / 3.85 ns | ss, 1.62 V, -40 / 85 C | extraction | missed |
+| offset_sigma (30 samples) | at most 5 mV | 2.60 / 1.94 / 3.39 / 3.31 / 2.10 mV | tt / ss / ff / sf / fs | schematic sense amplifier | met |
+| min_split (30 samples) | at most 50 mV | 8.22 mV worst sample | tt | extraction | met |
+| loop_phase_margin | at least 45 deg | 85.7 deg lowest | ss (tt 92.3, ff 97.2, sf 93.9, fs 89.1) | schematic | met |
+| read_snm | at least 120 mV | 348.5 mV | ff, 1.62 V, 85 C | extraction | met |
+| power | at most 2.8 mW | 2.98 mW | tt | extraction | missed |
+| checkerboard_200mhz (stretch) | 0 bits | 0 | tt, 5 ns period | extraction | met |
+| offset_sigma_2mv (stretch) | at most 2 mV | 3.39 mV worst | ff | schematic sense amplifier | missed |
+| preamp_gain (own) | at least 4 | 4.41 lowest | sf (tt 5.17, ss 6.19, ff 4.42, fs 5.91) | schematic | met |
+| loop_gain (own) | at least 3 | 3.07 lowest | sf (tt 3.54, ss 4.00, ff 3.10, fs 3.83) | schematic | met |
+| input_headroom (own) | at least 50 mV | 116 mV lowest | sf | schematic | met |
+| autozero_settling (own) | at most 1.5 ns | 1.32 ns worst | sf | schematic | met |
+| decoder_errors (own) | 0 | 0 | every corner | schematic | met |
+| powerup_errors (own) | 0 bits | 0 | tt | extraction | met |
+| split_at_sae (own) | at least 100 mV | 585 mV lowest | ss (fs 659, sf 850, tt 918, ff 1194) | extraction | met |
+| reset_during_write (own) | 0 bits | 0 | every corner | extraction | met |
+| gain_at_sae (own, mean of 30 samples) | at least 3 | 3.88 at tt; 3.16 sf, 3.18 ff, 5.13 fs, 5.29 ss | every corner | schematic sense amplifier | met |
+| offset_mean (own, 30 samples) | -3 to 3 mV | -0.56 mV at tt; -0.95 to 0.22 mV elsewhere | every corner | schematic sense amplifier | met |
+| azb_before_az (own) | at least 0 ns | 0.077 ns lowest | ff | schematic | met |
+| write_after_sense (own) | at least 0.1 ns | 0.40 ns | ss, -40 and 85 C | extraction | met |
+
+The run judged gain_at_sae, offset_mean and azb_before_az at tt only, since
+those rows did not yet name their corners; the figures at the other corners
+above are the same runs' samples, read from their logs. The rows now name all
+five corners. The rows model_agreement, logic_bench, logic_reset,
+logic_setup_slack, logic_hold_slack and logic_route_violations have no bench
+yet.
 
 The access bench gives the time of each event from the rising edge at the clk
-pin, at ss and 1.62 V (same run):
+pin, at ss and 1.62 V, on the extracted cells (same run):
 
 | Event | -40 C (ns) | 85 C (ns) |
 |---|---|---|
-| Registered enables | 0.72 | 0.68 |
-| az falls | 1.21 | 1.15 |
-| pre_b rises | 1.38 | 1.31 |
-| rwl at 10% | 1.79 | 1.73 |
-| rwl at 50% | 1.90 | 1.84 |
-| sae rises | 2.15 | 2.12 |
-| dout_b at 50% (worst bit) | 2.98 | 2.98 |
-| rwl falls, pre_b falls, az rises | 2.68, 2.86, 3.04 | 2.67, 2.87, 3.06 |
-| wde rises | 2.77 | 2.91 |
-| wwl pulse | 3.51 to 5.23 | 3.58 to 5.58 |
-| wde falls | 5.40 | 5.73 |
+| Registered enables | 0.73 | 0.68 |
+| pre_b rises, az falls | 1.33, 1.38 | 1.27, 1.34 |
+| rwl at 10% | 1.83 | 1.73 |
+| rwl at 50% | 1.98 | 1.87 |
+| rwl falls | 2.47 | 2.45 |
+| sae rises | 3.08 | 3.00 |
+| dout_b at 50% (worst bit) | 3.90 | 3.85 |
+| pre_b falls, sae falls, az rises | 3.81, 3.83, 4.15 | 3.86, 3.88, 4.18 |
+| wde rises | 4.24 | 4.28 |
+| wwl pulse | 4.16 to 5.87 | 4.15 to 6.17 |
+| wde falls | 6.06 | 6.33 |
 
-Checkerboard power at the other corners is 2.17 mW at ss, 3.21 mW at ff,
-2.17 mW at sf and 2.20 mW at fs, and 3.45 mW at tt with a 5 ns period.
+sae now fires after the read wordline has fallen, behind a hold whose RC
+tracks the preamplifier's own, so that the preamplifier settles on a held
+split before the latch decides. That gives a gain at sae of 3.2 to 5.3 where
+the first cut had 0.6 to 1.3, and it costs clock-to-data at ss. The write
+wordline still rises 0.08 to 0.13 ns before wde at ss.
+
+Checkerboard power at the other corners is 2.35 mW at ss, 3.74 mW at ff,
+2.41 mW at sf and 2.44 mW at fs, and 3.97 mW at tt with a 5 ns period.
+
+The split bench (one nominal read on the extracted column and 16 extracted
+cells) does not yet agree with the checkerboard's smallest split at sae:
+
+| Corner | split bench (mV) | checkerboard (mV) |
+|---|---|---|
+| tt | 752 | 918 |
+| ss | 329 | 585 |
+| ff | 982 | 1194 |
+| sf | 655 | 850 |
+| fs | 444 | 659 |
+
+The bench reads 18 to 44% low. The split is sensitive to the wordline's load,
+which the bench gives as an estimate (47 fF) where the macro has the decoder
+driving 16 extracted cells. The difference is not explained yet. The split
+bench figures come from `signoff sim signoff/linebuffer.toml split --corner
+tt,ss,ff,sf,fs --samples 0` on commit 584fea6.
+
+The offset before and after cancellation for one mismatch seed, from
+`make offset-plot` on commit 584fea6 (schematic sense amplifier):
+
+![Offset before and after cancellation](doc/offset_before_after.png)
+
+### Corner crossings
+
+`make crossings` runs the bias, loop and offset benches once, on the nominal
+sample, at the crossings below (run on commit fedfeb6, whose circuit is that
+of 584fea6):
+
+| Crossing | A1 | T | Headroom (mV) | Phase margin (deg) | Settling (ns) | Gain at sae | Offset (mV) |
+|---|---|---|---|---|---|---|---|
+| ss, 85 C, high resistance | 4.64 | 3.11 | 85 | 93.6 | 1.45 | 3.42 | -0.37 |
+| sf, 85 C, high resistance | 3.94 | 2.74 | 42 | 97.4 | 1.57 | 2.27 | -0.04 |
+| ff, -40 C, 1.98 V | 5.39 | 3.64 | 331 | 93.5 | 0.94 | 3.87 | -1.00 |
+| tt, 1.62 V | 5.09 | 3.43 | 189 | 91.4 | 1.12 | 4.11 | -0.06 |
+| tt, 1.98 V | 5.27 | 3.63 | 211 | 93.1 | 1.18 | 3.88 | -0.87 |
+
+sf at 85 C with high resistance misses the gain, loop gain, headroom, settling
+and gain at sae limits. The design notes say why and what the fix would be.
+
+### Drawn cells
+
+| Cell | Size (um) | Area (um2) | Checks |
+|---|---|---|---|
+| bitcell | 5.00 x 2.74 | 13.70 | drc, lvs, pex and read_current pass (`signoff run signoff/bitcell.toml`) |
+| read_column | 5.00 x 83.84 | 419.18 | drc, lvs, pex and column_decision pass, and the swapped-drain fault is caught (`signoff run signoff/read_column.toml`) |
+
+Sixteen bitcells stack on each read column at the same 5.00 um pitch. The
+pictures are drawn from the built GDS by `make layout-plots`:
+
+![Bitcell](doc/bitcell_layout.png) ![Read column](doc/read_column_layout.png)
 
 Rows that are not met, and the parts that are not built yet, are listed in
 `signoff/pending` with their best figures. The design notes
-(`doc/design_notes.rst`) record the four attempts made on the offset so far.
+(`doc/design_notes.rst`) record the measured budget of the sense amplifier, the
+attempts made on it and on clock-to-data, and each design failure met.
 
 ## Pins
 
@@ -115,8 +198,9 @@ cycle, the read returns the old word and collision is raised.
 
 ## Running it
 
-You need ngspice, Yosys, the SKY130 kit under `$PDK_ROOT`, Python 3 with the
-packages in `requirements.txt`, and `signoff`, the project's sign-off tool.
+You need ngspice, Yosys, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3
+with the packages in `requirements.txt`, and `signoff`, the project's sign-off
+tool.
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has every failure on the pending list and is not signed off.
 
@@ -129,29 +213,43 @@ Run the measurement tests, as CI does:
 
     pip install -r requirements.txt && make test
 
-`.ci/run` builds everything from source, runs the tests, runs `signoff run`
-on each configuration in `signoff/` and prints `signoff/pending`.
+`.ci/run` builds everything from source (the generated netlists and both
+drawn cells, with `make all`), runs the tests, runs `signoff run` on each
+configuration in `signoff/` and prints `signoff/pending`.
+
+Outside CI, `make crossings` runs the sense amplifier's benches at the corner
+crossings, `make offset-plot` redraws the offset picture and `make
+layout-plots` the pictures of the drawn cells (with `$PYTHON_EXE`, a Python
+that has the klayout module).
 
 ## CPU time
 
-The whole run took 24.7 minutes on 8 cores, with five runs in parallel
-because of memory (below), and 101 CPU-minutes in all. Each figure is one
-core's time, from the start to the end of every single-threaded run, summed
-by `python3 -m lbmeas.runtimes` over the same run:
+The whole of `.ci/run` on a clean clone of commit 584fea6 took 35 minutes on
+8 cores, with five runs in parallel because of memory (below), and about 150
+CPU-minutes of simulation. Each figure is one core's time, from the start to
+the end of every single-threaded run, summed by `python3 -m lbmeas.runtimes`
+over the same run:
 
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| checkerboard | 6 | 59.4 |
-| offset | 150 | 20.4 |
-| reset | 5 | 9.5 |
-| split | 30 | 6.1 |
-| access | 2 | 3.3 |
-| powerup | 1 | 1.5 |
-| decoder | 5 | 0.8 |
-| bias | 5 | 0.1 |
-| loop | 5 | 0.1 |
-| snm | 1 | 0.0 |
-| Total | 210 | 101.2 |
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| linebuffer | checkerboard | 6 | 65.3 |
+| linebuffer | offset | 150 | 57.6 |
+| linebuffer | split | 30 | 10.5 |
+| linebuffer | reset | 5 | 10.2 |
+| linebuffer | access | 2 | 3.7 |
+| linebuffer | powerup | 1 | 1.6 |
+| linebuffer | decoder | 5 | 0.6 |
+| linebuffer | bias | 5 | 0.1 |
+| linebuffer | loop | 5 | 0.1 |
+| linebuffer | snm | 1 | 0.0 |
+| read_column | read_column_decision | 5 | 0.3 |
+| bitcell | read | 5 | 0.1 |
+| Total | | 220 | 150.1 |
+
+The offset runs take longer than before (23 s against 8 s each) because every
+search step now runs the timing generator, the decoder and the bench's clock
+buffer and register. DRC, LVS and extraction of the two cells take under a
+minute.
 
 A run of the whole macro holds about 3.5 GB of memory, so `.ci/run` starts
 one parallel run for each 4 GB that is free.
@@ -161,8 +259,11 @@ one parallel run for each 4 GB that is free.
 | Path | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit for each block. `array.spice` is written by `gen_array.py`, `ctrl.spice` by `ctrl_spice.py` from the Yosys netlist. |
+| layout/ | Magic Tcl scripts that draw the bitcell and the read column from the kit's device generators, and `plot.py`, which draws a PNG of a built GDS |
 | rtl/ | Control logic in SystemVerilog and its Yosys script |
 | benches/ | ngspice decks, one for each bench |
-| lbmeas/ | Measurements that a deck cannot make (noise margins, idle probes, loop gain, checkerboard errors), with tests in tests/ |
-| signoff/ | Configuration, locked limits and the pending list |
-| doc/ | Design review table and design notes |
+| lbmeas/ | Measurements that a deck cannot make (noise margins, idle probes, loop gain, checkerboard errors, the offset budget and plot), with tests in tests/ |
+| signoff/ | Configurations of the macro and of the two drawn cells, locked limits and the pending list |
+| crossings/ | Configuration of the sense amplifier's corner crossings, run by `make crossings` outside CI |
+| tests/faults/ | Deliberate test bugs that signoff applies to a copy, each of which a check must catch |
+| doc/ | Design review table, design notes and the datasheet's pictures |
