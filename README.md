@@ -37,9 +37,11 @@ which holds the correction for the column's own offset.
 
 ## Results
 
-All figures below come from one whole `signoff run signoff/linebuffer.toml`,
-made by `.ci/run` on a clean clone of commit 584fea6, whose verdict was
-SIGNOFF OPEN (the bitcell and the read column each ended in SIGNOFF PASS).
+The figures of the rows and of the access events below come from one whole
+`signoff run signoff/linebuffer.toml`, made by `.ci/run` on a clean clone of
+commit 584fea6, whose verdict was SIGNOFF OPEN (the bitcell and the read
+column each ended in SIGNOFF PASS). The split comparison, the offset picture
+and the crossings name their own runs.
 Offset and split figures are taken over 30 mismatch samples with signoff's
 fixed seeds.
 
@@ -50,8 +52,8 @@ show which benches hold which:
 | Bench | Extracted | Schematic |
 |---|---|---|
 | checkerboard, access, reset, powerup | bitcell (all 256), read column (all 16) | timing generator, decoders, write drivers, sense bias, ctrl |
-| split | bitcell (16), read column | timing generator, decoder |
-| offset | bitcell | precharge and sense amplifier, as the specification states, with the extracted column's wire loads added to their nets |
+| split | bitcell (16), read column | timing generator, decoder, sense bias |
+| offset | bitcell | precharge and sense amplifier, as the specification states, with the extracted column's wire loads added to their nets; timing generator, decoder, sense bias |
 | loop, bias | | sense amplifier and sense bias, with the same wire loads |
 | snm | bitcell | |
 | decoder | | decoder |
