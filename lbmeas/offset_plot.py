@@ -8,11 +8,12 @@ from pathlib import Path
 
 import matplotlib
 
+from lbmeas.budget import read_figures
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 STEP = re.compile(r"^step mode=(\d) data=(\d) share=\S+ margin=(\S+) diff=(\S+) correct=(\d)")
-FIGURE = re.compile(r"^(offset_mv|offset_before_mv) = (\S+)")
 
 
 def run_both_searches(sample, work):
@@ -26,24 +27,22 @@ def run_both_searches(sample, work):
     (work / "run.sp").write_text(deck.replace(" before=0", " before=1", 1))
     print(f"offset_plot: running both searches in {work}", file=sys.stderr)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
-    (work / "run.log").write_text(result.stdout + result.stderr)
+    log = work / "run.log"
+    log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise SystemExit(f"ngspice failed, see {work / 'run.log'}")
-    return (work / "run.log").read_text()
+        raise SystemExit(f"ngspice failed, see {log}")
+    return log
 
 
 def parse(log):
     steps = {0: [], 1: []}
-    figures = {}
-    for line in log.splitlines():
+    for line in log.read_text().splitlines():
         match = STEP.match(line.strip())
         if match:
             mode, data = int(match.group(1)), int(match.group(2))
             split = float(match.group(3)) * (2 * data - 1)
             steps[mode].append((split * 1e3, float(match.group(4)) * 1e3, int(match.group(5)), data))
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = read_figures(log)
     for name in ("offset_mv", "offset_before_mv"):
         if name not in figures:
             raise SystemExit(f"the run printed no {name}")
@@ -82,8 +81,9 @@ def main(arguments):
     sample, work, out = Path(arguments[0]), Path(arguments[1]), Path(arguments[2])
     log = run_both_searches(sample, work)
     steps, figures = parse(log)
-    header = (sample / "run.sp").read_text().splitlines()[0].lstrip("* ").strip()
-    seed = re.search(r"seed=(\d+)", (sample / "run.sp").read_text())
+    deck = (sample / "run.sp").read_text()
+    header = deck.splitlines()[0].lstrip("* ").strip()
+    seed = re.search(r"seed=(\d+)", deck)
     caption = (f"Offset bench, schematic sense amplifier, {header}, mismatch seed "
                f"{seed.group(1) if seed else 'unknown'}\n"
                f"make offset-plot: signoff sim offset --corner tt --samples 2, {sample.name}")
