@@ -38,30 +38,30 @@ xclosed rbl rbl az azb sae rst_n dout_closed vbn vdd vss sense_amp
 
 * wire loads inside the sense amplifier, from the extracted read column (signoff extract
 * signoff/read_column.toml read_column), with the coupling across each pair as its own capacitor
-cwire_open_outp xopen.outp vss 6f
+cwire_open_outp xopen.outp vss 5.96f
 cwire_open_outn xopen.outn vss 5.96f
 ccouple_open_out xopen.outp xopen.outn 0.48f
 cwire_open_holdp holdp vss 4.59f
 cwire_open_holdn holdn vss 6.79f
 ccouple_open_hold holdp holdn 0.64f
-cwire_open_sa_p xopen.sa_p vss 5.27f
-cwire_open_sa_n xopen.sa_n vss 5.12f
-ccouple_open_sa xopen.sa_p xopen.sa_n 1.33f
-cwire_open_xp xopen.xp vss 2.16f
-cwire_open_xn xopen.xn vss 2.14f
-ccouple_open_x xopen.xp xopen.xn 0.49f
-cwire_closed_outp xclosed.xcore.outp vss 6f
+cwire_open_sa_p xopen.sa_p vss 3.8f
+cwire_open_sa_n xopen.sa_n vss 3.64f
+ccouple_open_sa xopen.sa_p xopen.sa_n 0.79f
+cwire_open_xp xopen.xp vss 1.64f
+cwire_open_xn xopen.xn vss 1.62f
+ccouple_open_x xopen.xp xopen.xn 0.36f
+cwire_closed_outp xclosed.xcore.outp vss 5.96f
 cwire_closed_outn xclosed.xcore.outn vss 5.96f
 ccouple_closed_out xclosed.xcore.outp xclosed.xcore.outn 0.48f
 cwire_closed_holdp xclosed.auxp vss 4.59f
 cwire_closed_holdn xclosed.auxn vss 6.79f
 ccouple_closed_hold xclosed.auxp xclosed.auxn 0.64f
-cwire_closed_sa_p xclosed.xcore.sa_p vss 5.27f
-cwire_closed_sa_n xclosed.xcore.sa_n vss 5.12f
-ccouple_closed_sa xclosed.xcore.sa_p xclosed.xcore.sa_n 1.33f
-cwire_closed_xp xclosed.xcore.xp vss 2.16f
-cwire_closed_xn xclosed.xcore.xn vss 2.14f
-ccouple_closed_x xclosed.xcore.xp xclosed.xcore.xn 0.49f
+cwire_closed_sa_p xclosed.xcore.sa_p vss 3.8f
+cwire_closed_sa_n xclosed.xcore.sa_n vss 3.64f
+ccouple_closed_sa xclosed.xcore.sa_p xclosed.xcore.sa_n 0.79f
+cwire_closed_xp xclosed.xcore.xp vss 1.64f
+cwire_closed_xn xclosed.xcore.xn vss 1.62f
+ccouple_closed_x xclosed.xcore.xp xclosed.xcore.xn 0.36f
 
 .control
 set wr_singlescale

@@ -43,14 +43,30 @@ cclk_ctrl clk_ctrl vss 43f
 cre re vss 4f
 crwl_en rwl_en vss 6f
 * the other 15 columns' gate load and the wire each drawn column holds, and 20 um from the
-* timing generator: pre_b 8.7 + 1.3 fF a column (three PMOS), az 2.9 + 1.6 fF (two dummies),
-* azb 5.7 + 1.6 fF (two switches), sae 10.5 + 4.6 fF (latch tail and four reset gates)
-cpre_b pre_b vss 154f
+* timing generator: pre_b 4.35 + 1.2 fF a column (three PMOS), az 2.9 + 1.6 fF (two dummies),
+* azb 5.7 + 1.6 fF (two switches), sae 7.0 + 4.1 fF (latch tail and four reset gates)
+cpre_b pre_b vss 88f
 caz az_tg vss 71f
 cazb azb_tg vss 114f
-csae sae vss 230f
-* wordline: 15 cells' read gates at 1.5 fF and the 1.6 fF of wire each drawn cell holds
-cwl rwl vss 47f
+csae sae vss 171f
+* wordline: the row's other 15 cells, so that the decoder drives the gates and the wire that
+* the drawn cells hold, as in the macro. Their read bitlines are held at the precharge level,
+* so the coupling of the macro's falling bitlines into the wordline is left out.
+xrow1 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow2 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow3 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow4 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow5 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow6 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow7 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow8 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow9 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow10 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow11 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow12 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow13 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow14 vss rwl vdd vdd vdd vdd vdd vss bitcell
+xrow15 vss rwl vdd vdd vdd vdd vdd vss bitcell
 * 15 unselected drawn cells: 0.64 fF of wire and about 0.35 fF of junction each
 cbl rbl vss 15f
 cblb rblb vss 15f
@@ -88,25 +104,41 @@ breverse_c rbl vss i = {max(share-1,0)*data} * i(vsense_c) * v(gate)
 
 * wire loads inside the sense amplifier, from the extracted read column (signoff extract
 * signoff/read_column.toml read_column), with the coupling across each pair as its own capacitor
-cwire_outp xsa.xcore.outp vss 6f
+cwire_outp xsa.xcore.outp vss 5.96f
 cwire_outn xsa.xcore.outn vss 5.96f
 ccouple_out xsa.xcore.outp xsa.xcore.outn 0.48f
 cwire_holdp xsa.auxp vss 4.59f
 cwire_holdn xsa.auxn vss 6.79f
 ccouple_hold xsa.auxp xsa.auxn 0.64f
-cwire_sa_p xsa.xcore.sa_p vss 5.27f
-cwire_sa_n xsa.xcore.sa_n vss 5.12f
-ccouple_sa xsa.xcore.sa_p xsa.xcore.sa_n 1.33f
-cwire_xp xsa.xcore.xp vss 2.16f
-cwire_xn xsa.xcore.xn vss 2.14f
-ccouple_x xsa.xcore.xp xsa.xcore.xn 0.49f
+cwire_sa_p xsa.xcore.sa_p vss 3.8f
+cwire_sa_n xsa.xcore.sa_n vss 3.64f
+ccouple_sa xsa.xcore.sa_p xsa.xcore.sa_n 0.79f
+cwire_xp xsa.xcore.xp vss 1.64f
+cwire_xn xsa.xcore.xn vss 1.62f
+ccouple_x xsa.xcore.xp xsa.xcore.xn 0.36f
 * the drawn column's own wire on the read bitlines
-cwire_rbl rbl vss 8.14f
-cwire_rblb rblb vss 8.07f
+cwire_rbl rbl vss 7.68f
+cwire_rblb rblb vss 7.61f
 
 * auxiliary gates start away from their settled value
 .ic v(xsa.auxp)={vdd-0.53} v(xsa.auxn)={vdd-0.57}
 .ic v(xcell.q)={data*vdd} v(xcell.qb)={(1-data)*vdd}
+* the row holds a checkerboard
+.ic v(xrow1.q)={1*vdd} v(xrow1.qb)={0*vdd}
+.ic v(xrow2.q)={0*vdd} v(xrow2.qb)={1*vdd}
+.ic v(xrow3.q)={1*vdd} v(xrow3.qb)={0*vdd}
+.ic v(xrow4.q)={0*vdd} v(xrow4.qb)={1*vdd}
+.ic v(xrow5.q)={1*vdd} v(xrow5.qb)={0*vdd}
+.ic v(xrow6.q)={0*vdd} v(xrow6.qb)={1*vdd}
+.ic v(xrow7.q)={1*vdd} v(xrow7.qb)={0*vdd}
+.ic v(xrow8.q)={0*vdd} v(xrow8.qb)={1*vdd}
+.ic v(xrow9.q)={1*vdd} v(xrow9.qb)={0*vdd}
+.ic v(xrow10.q)={0*vdd} v(xrow10.qb)={1*vdd}
+.ic v(xrow11.q)={1*vdd} v(xrow11.qb)={0*vdd}
+.ic v(xrow12.q)={0*vdd} v(xrow12.qb)={1*vdd}
+.ic v(xrow13.q)={1*vdd} v(xrow13.qb)={0*vdd}
+.ic v(xrow14.q)={0*vdd} v(xrow14.qb)={1*vdd}
+.ic v(xrow15.q)={1*vdd} v(xrow15.qb)={0*vdd}
 
 * offset without auto-zero: both auxiliary gates tied to one source at the outputs' common mode
 vtie tie 0 {vtie}

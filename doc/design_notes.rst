@@ -501,6 +501,26 @@ split bench gave 30 mV at ss, and the split at sae fell from 394 to 165 mV at tt
 when the wordline load rose from 32 to 47 fF. The two stages are back at L 0.4
 and L 0.3.
 
+Wordline load of the split and offset benches
+---------------------------------------------
+
+The split bench read 18 to 44% below the checkerboard's smallest split at sae
+at every corner (752 against 918 mV at tt, 329 against 585 mV at ss). Its
+wordline carried one cell and an estimated 47 fF for the rest of the row, 15
+read gates at 1.5 fF and 1.6 fF of wire each. In the macro the same decoder
+drives 16 extracted cells. A run of the access bench at tt, 27 C, with the
+wordline and bitlines saved, showed the macro's wordline peaking at 1.74 V in
+its short pulse where the bench's reached only 1.63 V, so the bench's cell
+conducted for less time. The extracted cell holds about 2.3 fF on rwl, gates
+and wire together, so the estimate was about 40% high. With the row's other 15
+extracted cells on the wordline instead of the estimate, the same bench deck
+gives a peak of 1.74 V and a split of 938 mV at tt. Both the split and the
+offset benches now carry the 15 cells. The split bench then gives 937, 584,
+1165, 874 and 639 mV at tt, ss, ff, sf and fs (`signoff sim
+signoff/linebuffer.toml split --corner tt,ss,ff,sf,fs --samples 0`), within
+3% of the checkerboard's 918, 585, 1194, 850 and 659 mV (CI run of commit
+584fea6, whose circuit is unchanged).
+
 Probes on the extracted column
 ------------------------------
 
@@ -595,21 +615,126 @@ against 0.5 ns at ff). Three attempts were made to pay for it:
 3. The drawn column's latch nodes and output runs were redrawn (11 to 6.6 fF
    and 9.7 to 6.5 fF), which took its sense to dout at ss from 1.20 to 1.15 ns.
 
-On the extracted column the figure is 3.90 ns at -40 C and 3.85 ns at 85 C
-(CI run of commit 584fea6), against 3.5 ns. The
-remaining time sits in the hold that ff needs for its gain at sae and in the
-wiring of the drawn output logic (q and qb alone cost 0.1 ns at ss). The row
-stays open in ``signoff/pending``.
+On the extracted column the figure was 3.90 ns at -40 C and 3.85 ns at 85 C
+(CI run of commit 584fea6), against 3.5 ns. The smaller latch that the power
+row needed (next note) lightened sae and the latch nodes, and took it to
+3.80 and 3.74 ns (`signoff sim signoff/linebuffer.toml access --corner ss`
+on the commit that drew it). The remaining time sits in the hold that ff needs
+for its gain at sae and in the wiring of the drawn output logic (q and qb alone
+cost 0.1 ns at ss). The row stays open in ``signoff/pending``.
 
 Power on the extracted cells
 ----------------------------
 
-The checkerboard at tt draws 2.98 mW on the extracted cells (CI run of commit
-584fea6) against
-2.65 mW with the same circuit on the schematic, so the drawn cells' wiring
-(latch nodes, bitlines, sae and the column-wide lines) adds about 0.3 mW. No
-attempt has been made on it yet, and the row stays open in
-``signoff/pending``.
+The checkerboard at tt drew 2.98 mW on the extracted cells (CI run of commit
+584fea6) against 2.65 mW with the same circuit on the schematic, and against
+2.8 mW in the specification. Before any change, each term of the plan's power
+budget was measured on the extracted cells: a copy of the checkerboard deck at
+tt gave each block of the macro its own 0 V source on vdd, and each read
+column one on its precharge devices, and the charge through each was
+integrated over the same access cycles as the power figure (edges 2 to 35).
+The preamplifier's static current is the read columns' current in the idle
+window after the last edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Plan (mW)
+     - Measured (mW)
+   * - Sense amplifiers, static (704 uA, 44 uA a column)
+     - 1.20
+     - 1.27
+   * - Write bitlines (write drivers 0.22, cells 0.02)
+     - 0.25
+     - 0.24
+   * - Read bitlines (precharge 0.12), wordlines and decoders (0.07)
+     - 0.25
+     - 0.19
+   * - Timing generator and column-wide lines
+     - 0.25
+     - 0.51
+   * - Control logic (0.16) and clock buffers (0.03)
+     - 0.20
+     - 0.19
+   * - Latches and outputs (read columns less static and precharge)
+     - 0.15
+     - 0.56
+   * - Bias reference and leakage
+     - 0.05
+     - 0.02
+   * - Total
+     - 2.35
+     - 2.98
+
+Two terms exceed the plan. In the timing generator, a run that integrated each
+PMOS's drain current over six cycles put 1.6 of its 2.35 pC a cycle into the
+lines it drives: sae 0.44 pC (about 240 fF), wde 0.25, pre_b 0.25, rwl_en and
+wwl_en 0.20 each, azb 0.18 and az 0.11; the plan's 0.25 mW did not hold these
+lines' gate loads. In the read columns, the StrongARM latch discharges both of
+its internal nodes and one output node fully on every read, and its
+cross-coupled pair (NMOS 8 um, PMOS 4 um, both at L 0.3) holds about 30 fF of
+gate on each output node; the plan's 0.15 mW did not hold a latch of that
+size.
+
+The latch is the term that sizing can move without touching the
+preamplifier's gain or the column-wide lines' drive, so the attempts were made
+on it. Each was first measured by editing the widths in the extracted column
+(same wires) and rerunning the power deck at tt and the access bench at ss,
+-40 C, and by the same change in the schematic sense amplifier under the
+offset bench at ff, the corner with the largest offset (30 samples):
+
+1. The whole StrongARM at half width (tail, input pair, both cross-coupled
+   pairs): 2.81 mW, clock-to-data 3.90 ns (unchanged), offset sigma at ff
+   4.97 mV against 3.64 mV and mean -2.25 mV.
+2. Only the cross-coupled PMOS pair and the tail at half width: 2.90 mW,
+   offset sigma at ff 3.53 mV, clock-to-data 3.94 ns.
+3. Attempt 1 with the precharge pull-ups and equalizer at half width as well:
+   2.79 mW, clock-to-data 3.90 ns, offset sigma 4.90 mV at ff and 4.52 mV at
+   sf.
+
+Attempt 3 was drawn. The latch input pair at 0.5 um a finger broke the drawn
+column's local interconnect and contact spacing, so the drawn latch keeps its
+input pair at 2 um and halves the rest: the tail to 2 um, the cross-coupled
+NMOS to 4 um (four fingers), the PMOS to 2 um (two fingers), and the precharge
+to 1, 1 and 0.5 um. The kept input pair holds the latch offset, and the smaller
+latch nodes (sa_p and sa_n 4.6 fF of wire where they had 6.6 fF) and the
+lighter sae (171 fF against 230 fF on the offset bench) made the latch faster.
+On the drawn and extracted column, with the offset, bias, latch and loop
+benches' wire loads set from the new extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - power at tt (mW)
+     - 2.98
+     - 2.797
+   * - clock-to-data at ss, -40 / 85 C (ns)
+     - 3.90 / 3.85
+     - 3.80 / 3.74
+   * - offset sigma, worst corner (mV)
+     - 3.64 (ff)
+     - 3.49 (ff)
+   * - gain at sae, lowest mean
+     - 3.16 (sf)
+     - 3.18 (ff)
+   * - checkerboard errors, every corner and 200 MHz
+     - 0
+     - 0
+   * - split at sae, lowest (mV)
+     - 585 (ss)
+     - 607 (ss)
+
+The "before" figures are the CI run of commit 584fea6 and the offset runs
+with the 15 wordline cells; the "after" figures are `signoff sim
+signoff/linebuffer.toml checkerboard access offset` on the commit that drew
+the smaller latch. The power row is met with 3 uW to spare. The terms that
+remain above the plan are the column-wide lines that the timing generator
+drives and the preamplifier's static current (1.27 mW), which runs through the
+whole cycle because the auxiliary loop tracks between reads.
 
 Preamplifier at sf, 85 C, high resistance
 -----------------------------------------

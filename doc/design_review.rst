@@ -218,9 +218,13 @@ below names the run that gave it.
      - serious
      - Both benches take every edge from the timing generator, driven by a
        clock buffer and the read enable register as in the macro, with the
-       other fifteen columns' loads on its outputs.
+       other fifteen columns' loads on its outputs, and the decoder drives
+       the row's other 15 extracted cells instead of an estimated wordline
+       load, which was 40% high and left the split bench 18 to 44% low.
      - The split bench's split at sae beside the checkerboard's, in the
-       README: the split bench reads 18 to 44% below the checkerboard at every corner, so this test is not met and the difference is not yet explained.
+       README: within 3% at every corner (split bench on the commit that put
+       the 15 cells on its wordline, checkerboard of the CI run of commit
+       584fea6).
    * - 25
      - The bias was checked only at the CI corners, and two comments on the
        output level and on sf's resistance were wrong.

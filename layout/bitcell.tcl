@@ -94,13 +94,18 @@ rect poly 1.925 1.525 2.275 1.855
 rect pcontact 2.055 1.605 2.225 1.775
 rect locali 1.975 1.605 3.365 1.775
 
+# Poly contact, local interconnect and via up to metal1, centred on x between y1 and y2
+proc poly_to_metal1 {x y1 y2} {
+    rect pcontact [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect locali [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
+    rect viali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
 # Contact the write wordline
 rect metal1 0 1.235 5 1.465
 foreach x {0.50 4.50} {
     rect poly [expr {$x - 0.135}] 1.185 [expr {$x + 0.135}] 1.515
-    rect pcontact [expr {$x - 0.085}] 1.265 [expr {$x + 0.085}] 1.435
-    rect locali [expr {$x - 0.165}] 1.265 [expr {$x + 0.165}] 1.435
-    rect viali [expr {$x - 0.085}] 1.265 [expr {$x + 0.085}] 1.435
+    poly_to_metal1 $x 1.265 1.435
 }
 
 # Contact the read wordline
@@ -108,9 +113,7 @@ rect metal1 0 1.70 5 1.93
 foreach x {0.94 4.06} {
     rect poly [expr {$x - 0.075}] 1.2 [expr {$x + 0.075}] 1.65
     rect poly [expr {$x - 0.135}] 1.65 [expr {$x + 0.135}] 1.98
-    rect pcontact [expr {$x - 0.085}] 1.73 [expr {$x + 0.085}] 1.90
-    rect locali [expr {$x - 0.165}] 1.73 [expr {$x + 0.165}] 1.90
-    rect viali [expr {$x - 0.085}] 1.73 [expr {$x + 0.085}] 1.90
+    poly_to_metal1 $x 1.73 1.90
 }
 
 # Drop the bitlines onto the chain ends

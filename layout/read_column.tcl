@@ -1,9 +1,9 @@
 # Read column layout
 
 # Precharge
-set pre_t_w 2;     set pre_t_l 0.15
-set pre_c_w 2;     set pre_c_l 0.15
-set equ_w 1;       set equ_l 0.15
+set pre_t_w 1;     set pre_t_l 0.15
+set pre_c_w 1;     set pre_c_l 0.15
+set equ_w 0.5;     set equ_l 0.15
 
 # Preamplifier
 set in_n_w 6;      set in_n_l 0.3;    set in_n_nf 2
@@ -25,13 +25,13 @@ set hold_n_w 3.5;   set hold_n_l 3.5
 set hold_p_w 3.5;   set hold_p_l 3.5
 
 # StrongARM latch
-set sa_tail_w 4;   set sa_tail_l 0.15
+set sa_tail_w 2;   set sa_tail_l 0.15
 set sa_in_n_w 2;   set sa_in_n_l 0.3;  set sa_in_n_nf 2
 set sa_in_p_w 2;   set sa_in_p_l 0.3;  set sa_in_p_nf 2
-set sa_nn_w 8;     set sa_nn_l 0.3;    set sa_nn_nf 8
-set sa_np_w 8;     set sa_np_l 0.3;    set sa_np_nf 8
-set sa_pn_w 4;     set sa_pn_l 0.3;    set sa_pn_nf 4
-set sa_pp_w 4;     set sa_pp_l 0.3;    set sa_pp_nf 4
+set sa_nn_w 4;     set sa_nn_l 0.3;    set sa_nn_nf 4
+set sa_np_w 4;     set sa_np_l 0.3;    set sa_np_nf 4
+set sa_pn_w 2;     set sa_pn_l 0.3;    set sa_pn_nf 2
+set sa_pp_w 2;     set sa_pp_l 0.3;    set sa_pp_nf 2
 set sa_rn_w 0.5;   set sa_rn_l 0.15
 set sa_rp_w 0.5;   set sa_rp_l 0.15
 set sa_rxn_w 0.5;  set sa_rxn_l 0.15

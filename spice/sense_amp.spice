@@ -43,16 +43,18 @@ xhold_p holdp vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * StrongARM latch, fired by sae
 * sa_n falls when outp is above outn, that is when the cell holds q=1
-xsa_tail satail sae vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half the width it had: a smaller latch draws less charge from vdd on each read, and sae with it
+xsa_tail satail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input pair kept small: its kickback lands on the 27 kOhm preamplifier outputs
 xsa_in_n xn outp satail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xsa_in_p xp outn satail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-* cross-coupled pair at L 0.3, NMOS four and PMOS two times the input width, so that the
-* latch resolves within the sae pulse at ss, -40 C
-xsa_nn sa_n sa_p xn vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.45
-xsa_np sa_p sa_n xp vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.45
-xsa_pn sa_n sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=4 ad=0.58 as=0.87 pd=4.58 ps=6.87
-xsa_pp sa_p sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=4 ad=0.58 as=0.87 pd=4.58 ps=6.87
+* cross-coupled pair at L 0.3, NMOS two and PMOS one times the input width: half the widths
+* of the first sizing, so that their gates hold half the charge that each read takes from vdd,
+* and still resolving within the sae pulse at ss, -40 C
+xsa_nn sa_n sa_p xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=4 ad=0.58 as=0.87 pd=4.58 ps=6.87
+xsa_np sa_p sa_n xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=4 ad=0.58 as=0.87 pd=4.58 ps=6.87
+xsa_pn sa_n sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xsa_pp sa_p sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * reset devices hold every latch node high while sae is low
 xsa_rn sa_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsa_rp sa_p sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
