@@ -488,7 +488,8 @@ Write wordline before wde
 Once wde waited for the read to end, the write wordline rose 0.1 to 0.2 ns
 before the write drivers at ss. The write chain's stage 4 was lengthened to
 L 1.4, but wde moved later with the read as well, and wwl still rises 0.08 to
-0.13 ns before wde at ss (CI run of commit 584fea6). The write bitlines are
+0.13 ns before wde at ss (CI run of commit 584fea6), and 0.05 to 0.10 ns on
+commit 40d083e. The write bitlines are
 then both at vdd, so the write wordline only reads the row it is about to
 write, and the checkerboard writes correctly at every corner. This is still
 short of the plan's order.
@@ -519,7 +520,20 @@ offset benches now carry the 15 cells. The split bench then gives 937, 584,
 1165, 874 and 639 mV at tt, ss, ff, sf and fs (`signoff sim
 signoff/linebuffer.toml split --corner tt,ss,ff,sf,fs --samples 0`), within
 3% of the checkerboard's 918, 585, 1194, 850 and 659 mV (CI run of commit
-584fea6, whose circuit is unchanged).
+584fea6, whose circuit was unchanged). With the smaller latch of the power
+note, the two agree within 4.1% (README, runs on commit 40d083e).
+
+Offset picture after the smaller latch
+--------------------------------------
+
+``make offset-plot`` on commit 40d083e reruns tt sample 1 with the search
+without auto-zero added, and ngspice stops in that search at BSIM's parameter
+check, which finds a negative Pclm (-0.047) in the model bin (22) of the
+latch's cross-coupled NMOS ``xsa_np``. Sample 2 stops at the same check with
+the same value, so the value does not follow the sample's seed, and the runs
+of the offset bench itself (both samples, and all 150 of the five corners)
+finish without it. The cause was not found in the time of this change. The
+picture in the README is still that of commit 584fea6, and it says so.
 
 Probes on the extracted column
 ------------------------------
@@ -740,9 +754,10 @@ Preamplifier at sf, 85 C, high resistance
 -----------------------------------------
 
 At the crossing of sf at 85 C with high resistance (``make crossings``, nominal
-sample) the input pair keeps only 42 mV of headroom against 50 mV, A1 falls to
-3.94 and T to 2.74, the auto-zero settles in 1.57 ns against 1.5 ns, and the
-gain at sae is 2.27. Every other crossing meets every limit. The load drop that
+sample, on commit 40d083e) the input pair keeps only 42 mV of headroom against
+50 mV, A1 falls to 3.94 and T to 2.75, the auto-zero settles in 1.57 ns against
+1.5 ns, and the gain at sae is 2.77 (2.27 before the latch was made smaller).
+Every other crossing meets every limit. The load drop that
 gives A1 and T at ff is what leaves the input pair short of headroom here, so
 no resizing of the loads meets both, and the fix is a bias whose current
 follows the load resistance, which is not built.

@@ -187,14 +187,14 @@ below names the run that gave it.
        them is a poly resistor of the loads' type into a gate capacitance,
        so the split holds while the preamplifier settles.
      - Row gain_at_sae (mean of 30 samples, 3 or more) at every corner:
-       means of 3.16 (sf) to 5.29 (ss), taken from the 150 offset runs of the CI run of commit 584fea6 (schematic sense amplifier with extracted wire loads). That run judged the row at tt only (3.88); the row now names all five corners. Row offset_sigma: 1.94 to 3.39 mV, highest at ff, against 5 mV (same run).
+       means of 3.18 (ff) to 5.26 (ss) over the 150 offset runs of `signoff sim signoff/linebuffer.toml offset --corner tt,ss,ff,sf,fs` on commit 40d083e (schematic sense amplifier with extracted wire loads). Row offset_sigma: 2.22 to 3.49 mV, highest at ff, against 5 mV (same runs).
    * - 21
      - az came from its own gate and fell before azb rose, so the dummies
        turned on while the switches were still closed and cancelled nothing.
      - serious
      - az is made from azb by one inverter.
      - Row azb_before_az from the offset bench at every corner:
-       0.077 ns or more over all 150 samples (same runs; the row was judged at tt then, 0.091 ns).
+       0.077 ns or more over all 150 samples (same runs).
    * - 22
      - wde had its own chain, so the write bitlines could swing while a read
        was still being decided.
@@ -202,7 +202,9 @@ below names the run that gave it.
      - wde starts only after sae and the precharge release have both
        ended (a NOR of the two gates the write driver window).
      - Row write_after_sense (0.1 ns or more at ss, -40 and 85 C):
-       0.40 ns at -40 and 85 C (same run, extracted cells).
+       0.40 ns at -40 C and 0.39 ns at 85 C (`signoff sim
+       signoff/linebuffer.toml access --corner ss` on commit 40d083e,
+       extracted cells).
    * - 23
      - The sense amplifier's internal nets had no wire load.
      - serious
@@ -222,12 +224,10 @@ below names the run that gave it.
        the row's other 15 extracted cells instead of an estimated wordline
        load, which was 40% high and left the split bench 18 to 44% low.
      - The split bench's split at sae beside the checkerboard's, in the
-       README: within 3% at every corner (split bench on the commit that put
-       the 15 cells on its wordline, checkerboard of the CI run of commit
-       584fea6).
+       README: within 4.1% at every corner (both benches on commit 40d083e).
    * - 25
      - The bias was checked only at the CI corners, and two comments on the
        output level and on sf's resistance were wrong.
      - minor
      - Comments corrected; the crossings are run by ``make crossings``.
-     - ``make crossings``, recorded in the design notes: every limit is met except at sf, 85 C, high resistance, where headroom (42 mV), A1 (3.94), T (2.74), settling (1.57 ns) and the gain at sae (2.27) miss.
+     - ``make crossings``, recorded in the design notes: every limit is met except at sf, 85 C, high resistance, where headroom (42 mV), A1 (3.94), T (2.75), settling (1.57 ns) and the gain at sae (2.77) miss (run on commit 40d083e).

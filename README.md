@@ -37,11 +37,14 @@ which holds the correction for the column's own offset.
 
 ## Results
 
-The figures of the rows and of the access events below come from one whole
-`signoff run signoff/linebuffer.toml`, made by `.ci/run` on a clean clone of
-commit 584fea6, whose verdict was SIGNOFF OPEN (the bitcell and the read
-column each ended in SIGNOFF PASS). The split comparison, the offset picture
-and the crossings name their own runs.
+The figures of the rows and of the access events below come from `signoff
+sim signoff/linebuffer.toml BENCH` runs of every bench whose deck or cells
+changed, on commit 40d083e (checkerboard, access, offset, split, reset,
+powerup, bias and loop at their configured corners), and from the whole `signoff
+run signoff/linebuffer.toml` that `.ci/run` made on a clean clone of commit
+584fea6 for the benches whose circuit did not change since (snm, decoder). The
+bitcell and the read column each pass `signoff run` on their own
+configurations on commit 40d083e. The offset picture names its own run.
 Offset and split figures are taken over 30 mismatch samples with signoff's
 fixed seeds.
 
@@ -52,8 +55,8 @@ show which benches hold which:
 | Bench | Extracted | Schematic |
 |---|---|---|
 | checkerboard, access, reset, powerup | bitcell (all 256), read column (all 16) | timing generator, decoders, write drivers, sense bias, ctrl |
-| split | bitcell (16), read column | timing generator, decoder, sense bias |
-| offset | bitcell | precharge and sense amplifier, as the specification states, with the extracted column's wire loads added to their nets; timing generator, decoder, sense bias |
+| split | bitcell (16 on the bitlines, 15 more on the wordline), read column | timing generator, decoder, sense bias |
+| offset | bitcell (one on the bitlines, 15 more on the wordline) | precharge and sense amplifier, as the specification states, with the extracted column's wire loads added to their nets; timing generator, decoder, sense bias |
 | loop, bias | | sense amplifier and sense bias, with the same wire loads |
 | snm | bitcell | |
 | decoder | | decoder |
@@ -67,31 +70,28 @@ in the run.
 | function_typical: checkerboard errors | 0 bits | 0 | tt | extraction | met |
 | checkerboard: errors at every corner | 0 bits | 0 | tt, ss, ff, sf, fs | extraction | met |
 | idle_floating: floating nodes | 0 | 0 | tt, ss, ff, sf, fs | extraction | met |
-| clock_to_data | at most 3.5 ns | 3.90 / 3.85 ns | ss, 1.62 V, -40 / 85 C | extraction | missed |
-| offset_sigma (30 samples) | at most 5 mV | 2.60 / 1.94 / 3.39 / 3.31 / 2.10 mV | tt / ss / ff / sf / fs | schematic sense amplifier | met |
-| min_split (30 samples) | at most 50 mV | 8.22 mV worst sample | tt | extraction | met |
+| clock_to_data | at most 3.5 ns | 3.80 / 3.74 ns | ss, 1.62 V, -40 / 85 C | extraction | missed |
+| offset_sigma (30 samples) | at most 5 mV | 2.85 / 2.22 / 3.49 / 3.38 / 2.29 mV | tt / ss / ff / sf / fs | schematic sense amplifier | met |
+| min_split (30 samples) | at most 50 mV | 5.87 mV worst sample | tt | extraction | met |
 | loop_phase_margin | at least 45 deg | 85.7 deg lowest | ss (tt 92.3, ff 97.2, sf 93.9, fs 89.1) | schematic | met |
 | read_snm | at least 120 mV | 348.5 mV | ff, 1.62 V, 85 C | extraction | met |
-| power | at most 2.8 mW | 2.98 mW | tt | extraction | missed |
+| power | at most 2.8 mW | 2.797 mW | tt | extraction | met |
 | checkerboard_200mhz (stretch) | 0 bits | 0 | tt, 5 ns period | extraction | met |
-| offset_sigma_2mv (stretch) | at most 2 mV | 3.39 mV worst | ff | schematic sense amplifier | missed |
+| offset_sigma_2mv (stretch) | at most 2 mV | 3.49 mV worst | ff | schematic sense amplifier | missed |
 | preamp_gain (own) | at least 4 | 4.41 lowest | sf (tt 5.17, ss 6.19, ff 4.42, fs 5.91) | schematic | met |
 | loop_gain (own) | at least 3 | 3.07 lowest | sf (tt 3.54, ss 4.00, ff 3.10, fs 3.83) | schematic | met |
 | input_headroom (own) | at least 50 mV | 116 mV lowest | sf | schematic | met |
 | autozero_settling (own) | at most 1.5 ns | 1.32 ns worst | sf | schematic | met |
 | decoder_errors (own) | 0 | 0 | every corner | schematic | met |
 | powerup_errors (own) | 0 bits | 0 | tt | extraction | met |
-| split_at_sae (own) | at least 100 mV | 585 mV lowest | ss (fs 659, sf 850, tt 918, ff 1194) | extraction | met |
+| split_at_sae (own) | at least 100 mV | 607 mV lowest | ss (fs 653, sf 884, tt 956, ff 1234) | extraction | met |
 | reset_during_write (own) | 0 bits | 0 | every corner | extraction | met |
-| gain_at_sae (own, mean of 30 samples) | at least 3 | 3.88 at tt; 3.16 sf, 3.18 ff, 5.13 fs, 5.29 ss | every corner | schematic sense amplifier | met |
-| offset_mean (own, 30 samples) | -3 to 3 mV | -0.56 mV at tt; -0.95 to 0.22 mV elsewhere | every corner | schematic sense amplifier | met |
+| gain_at_sae (own, mean of 30 samples) | at least 3 | 3.95 at tt; 3.18 ff, 3.33 sf, 5.05 fs, 5.26 ss | every corner | schematic sense amplifier | met |
+| offset_mean (own, 30 samples) | -3 to 3 mV | -1.16 mV at tt; -1.69 (ff) to -0.49 (ss) mV elsewhere | every corner | schematic sense amplifier | met |
 | azb_before_az (own) | at least 0 ns | 0.077 ns lowest | ff | schematic | met |
-| write_after_sense (own) | at least 0.1 ns | 0.40 ns | ss, -40 and 85 C | extraction | met |
+| write_after_sense (own) | at least 0.1 ns | 0.39 ns | ss, 85 C (0.40 at -40 C) | extraction | met |
 
-The run judged gain_at_sae, offset_mean and azb_before_az at tt only, since
-those rows did not yet name their corners; the figures at the other corners
-above are the same runs' samples, read from their logs. The rows now name all
-five corners. The rows model_agreement, logic_bench, logic_reset,
+The rows model_agreement, logic_bench, logic_reset,
 logic_setup_slack, logic_hold_slack and logic_route_violations have no bench
 yet.
 
@@ -101,61 +101,67 @@ pin, at ss and 1.62 V, on the extracted cells (same run):
 | Event | -40 C (ns) | 85 C (ns) |
 |---|---|---|
 | Registered enables | 0.73 | 0.68 |
-| pre_b rises, az falls | 1.33, 1.38 | 1.27, 1.34 |
-| rwl at 10% | 1.83 | 1.73 |
-| rwl at 50% | 1.98 | 1.87 |
+| pre_b rises, az falls | 1.30, 1.37 | 1.25, 1.33 |
+| rwl at 10% | 1.84 | 1.73 |
+| rwl at 50% | 1.99 | 1.86 |
 | rwl falls | 2.47 | 2.45 |
-| sae rises | 3.08 | 3.00 |
-| dout_b at 50% (worst bit) | 3.90 | 3.85 |
-| pre_b falls, sae falls, az rises | 3.81, 3.83, 4.15 | 3.86, 3.88, 4.18 |
-| wde rises | 4.24 | 4.28 |
-| wwl pulse | 4.16 to 5.87 | 4.15 to 6.17 |
-| wde falls | 6.06 | 6.33 |
+| sae rises | 3.06 | 2.96 |
+| dout_b at 50% (worst bit) | 3.80 | 3.74 |
+| pre_b falls, sae falls, az rises | 3.78, 3.80, 4.13 | 3.84, 3.86, 4.18 |
+| wde rises | 4.20 | 4.24 |
+| wwl pulse | 4.15 to 5.90 | 4.15 to 6.18 |
+| wde falls | 6.08 | 6.33 |
 
 sae now fires after the read wordline has fallen, behind a hold whose RC
 tracks the preamplifier's own, so that the preamplifier settles on a held
 split before the latch decides. That gives a gain at sae of 3.2 to 5.3 where
 the first cut had 0.6 to 1.3, and it costs clock-to-data at ss. The write
-wordline still rises 0.08 to 0.13 ns before wde at ss.
+wordline still rises 0.05 to 0.10 ns before wde at ss.
 
-Checkerboard power at the other corners is 2.35 mW at ss, 3.74 mW at ff,
-2.41 mW at sf and 2.44 mW at fs, and 3.97 mW at tt with a 5 ns period.
+Checkerboard power at the other corners is 2.24 mW at ss, 3.50 mW at ff,
+2.28 mW at sf and 2.31 mW at fs, and 3.70 mW at tt with a 5 ns period. The
+power row is met with 3 uW to spare, after the latch's cross-coupled pairs, its
+tail and the precharge devices were halved; the design notes give the measured
+power budget and the attempts.
 
-The split bench (one nominal read on the extracted column and 16 extracted
-cells) does not yet agree with the checkerboard's smallest split at sae:
+The split bench (one nominal read on the extracted column, with 16 extracted
+cells on its bitlines and the row's other 15 on its wordline) agrees with the
+checkerboard's smallest split at sae within 4.1% at every corner:
 
 | Corner | split bench (mV) | checkerboard (mV) |
 |---|---|---|
-| tt | 752 | 918 |
-| ss | 329 | 585 |
-| ff | 982 | 1194 |
-| sf | 655 | 850 |
-| fs | 444 | 659 |
+| tt | 992 | 956 |
+| ss | 615 | 607 |
+| ff | 1221 | 1234 |
+| sf | 913 | 884 |
+| fs | 626 | 653 |
 
-The bench reads 18 to 44% low. The split is sensitive to the wordline's load,
-which the bench gives as an estimate (47 fF) where the macro has the decoder
-driving 16 extracted cells. The difference is not explained yet. The split
-bench figures come from `signoff sim signoff/linebuffer.toml split --corner
-tt,ss,ff,sf,fs --samples 0` on commit 584fea6.
+The split bench figures come from `signoff sim signoff/linebuffer.toml split
+--corner tt,ss,ff,sf,fs --samples 0` on commit 40d083e, the checkerboard's
+from the checkerboard run on the same commit. With an estimated 47 fF on its
+wordline instead of the 15 cells the bench had read 18 to 44% low; the design
+notes say how the estimate was found to be 40% high.
 
 The offset before and after cancellation for one mismatch seed, from
-`make offset-plot` on commit 584fea6 (schematic sense amplifier):
+`make offset-plot` on commit 584fea6 (schematic sense amplifier, with the
+latch and the wordline load of that commit). On commit 40d083e the plot's rerun
+of the sample stops in ngspice, so the picture was not redrawn; the design
+notes say why.
 
 ![Offset before and after cancellation](doc/offset_before_after.png)
 
 ### Corner crossings
 
 `make crossings` runs the bias, loop and offset benches once, on the nominal
-sample, at the crossings below (run on commit fedfeb6, whose circuit is that
-of 584fea6):
+sample, at the crossings below (run on commit 40d083e):
 
 | Crossing | A1 | T | Headroom (mV) | Phase margin (deg) | Settling (ns) | Gain at sae | Offset (mV) |
 |---|---|---|---|---|---|---|---|
-| ss, 85 C, high resistance | 4.64 | 3.11 | 85 | 93.6 | 1.45 | 3.42 | -0.37 |
-| sf, 85 C, high resistance | 3.94 | 2.74 | 42 | 97.4 | 1.57 | 2.27 | -0.04 |
-| ff, -40 C, 1.98 V | 5.39 | 3.64 | 331 | 93.5 | 0.94 | 3.87 | -1.00 |
-| tt, 1.62 V | 5.09 | 3.43 | 189 | 91.4 | 1.12 | 4.11 | -0.06 |
-| tt, 1.98 V | 5.27 | 3.63 | 211 | 93.1 | 1.18 | 3.88 | -0.87 |
+| ss, 85 C, high resistance | 4.64 | 3.11 | 85 | 93.6 | 1.45 | 3.71 | 0.00 |
+| sf, 85 C, high resistance | 3.94 | 2.75 | 42 | 97.4 | 1.57 | 2.77 | -0.86 |
+| ff, -40 C, 1.98 V | 5.40 | 3.65 | 331 | 93.5 | 0.94 | 3.98 | -0.96 |
+| tt, 1.62 V | 5.09 | 3.44 | 189 | 91.4 | 1.12 | 4.31 | -0.46 |
+| tt, 1.98 V | 5.27 | 3.63 | 212 | 93.1 | 1.18 | 3.74 | -0.89 |
 
 sf at 85 C with high resistance misses the gain, loop gain, headroom, settling
 and gain at sae limits. The design notes say why and what the fix would be.
@@ -165,7 +171,7 @@ and gain at sae limits. The design notes say why and what the fix would be.
 | Cell | Size (um) | Area (um2) | Checks |
 |---|---|---|---|
 | bitcell | 5.00 x 2.74 | 13.70 | drc, lvs, pex and read_current pass (`signoff run signoff/bitcell.toml`) |
-| read_column | 5.00 x 83.84 | 419.18 | drc, lvs, pex and column_decision pass, and the swapped-drain fault is caught (`signoff run signoff/read_column.toml`) |
+| read_column | 5.00 x 82.84 | 414.18 | drc, lvs, pex and column_decision pass, and the swapped-drain fault is caught (`signoff run signoff/read_column.toml`) |
 
 Sixteen bitcells stack on each read column at the same 5.00 um pitch. The
 pictures are drawn from the built GDS by `make layout-plots`:
@@ -174,8 +180,9 @@ pictures are drawn from the built GDS by `make layout-plots`:
 
 Rows that are not met, and the parts that are not built yet, are listed in
 `signoff/pending` with their best figures. The design notes
-(`doc/design_notes.rst`) record the measured budget of the sense amplifier, the
-attempts made on it and on clock-to-data, and each design failure met.
+(`doc/design_notes.rst`) record the measured budgets of the sense amplifier and
+of power, the attempts made on the sense amplifier, on clock-to-data and on
+power, and each design failure met.
 
 ## Pins
 
