@@ -523,17 +523,23 @@ signoff/linebuffer.toml split --corner tt,ss,ff,sf,fs --samples 0`), within
 584fea6, whose circuit was unchanged). With the smaller latch of the power
 note, the two agree within 4.1% (README, runs on commit 40d083e).
 
-Offset picture after the smaller latch
---------------------------------------
+Offset picture rerun outside signoff's start-up
+-----------------------------------------------
 
-``make offset-plot`` on commit 40d083e reruns tt sample 1 with the search
-without auto-zero added, and ngspice stops in that search at BSIM's parameter
-check, which finds a negative Pclm (-0.047) in the model bin (22) of the
-latch's cross-coupled NMOS ``xsa_np``. Sample 2 stops at the same check with
-the same value, so the value does not follow the sample's seed, and the runs
-of the offset bench itself (both samples, and all 150 of the five corners)
-finish without it. The cause was not found in the time of this change. The
-picture in the README is still that of commit 584fea6, and it says so.
+``make offset-plot`` reruns one sample of the offset bench with the search
+without auto-zero added. On the smaller latch its ngspice run stopped at BSIM's
+model check, with a negative Pclm in the model bin (22) of the latch's
+cross-coupled NMOS ``xsa_np``, at the same value for samples 1 and 2, while
+signoff's own runs of both samples finished. The cause was the script, not
+the sample: it called ngspice without the start-up file that signoff gives each
+run (``SPICE_USERINIT_DIR``), which among other settings keeps a sample's
+mismatch across ``alterparam`` and ``reset`` and turns the model check off.
+Without it, every reset of the search drew the mismatch again, so the searches
+after the first did not hold the sample's mismatch; the picture of commit
+584fea6 was made that way and its figures were never set beside the sample's
+own run. The script now runs ngspice with the run's start-up file, fails if it
+is missing, and its search with auto-zero gives 0.793 mV for tt sample 1, the
+figure of signoff's own run of that sample.
 
 Probes on the extracted column
 ------------------------------

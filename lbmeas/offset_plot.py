@@ -1,5 +1,6 @@
 """Offset before and after cancellation, one mismatch sample, from the offset bench's search."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -17,7 +18,15 @@ STEP = re.compile(r"^step mode=(\d) data=(\d) share=\S+ margin=(\S+) diff=(\S+) 
 
 
 def run_both_searches(sample, work):
-    """Rerun one sample's deck with the search without auto-zero added."""
+    """Rerun one sample's deck with the search without auto-zero added.
+
+    ngspice reads signoff's own start-up file (the run's spice folder), as in signoff's run: it
+    keeps the sample's mismatch across alterparam and reset, and without it each reset of the
+    search draws the mismatch again.
+    """
+    init = sample.parents[2] / "spice"
+    if not (init / ".spiceinit").is_file():
+        raise SystemExit(f"{init}/.spiceinit is missing; run the offset bench with signoff sim first")
     work.mkdir(parents=True, exist_ok=True)
     for name in ("run.sp", "cells.spice"):
         shutil.copy(sample / name, work / name)
@@ -26,7 +35,9 @@ def run_both_searches(sample, work):
         raise SystemExit(f"{sample}/run.sp has no 'before=0' parameter to change")
     (work / "run.sp").write_text(deck.replace(" before=0", " before=1", 1))
     print(f"offset_plot: running both searches in {work}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init.resolve()))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
+                            env=environment)
     log = work / "run.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:

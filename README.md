@@ -142,11 +142,10 @@ from the checkerboard run on the same commit. With an estimated 47 fF on its
 wordline instead of the 15 cells the bench had read 18 to 44% low; the design
 notes say how the estimate was found to be 40% high.
 
-The offset before and after cancellation for one mismatch seed, from
-`make offset-plot` on commit 584fea6 (schematic sense amplifier, with the
-latch and the wordline load of that commit). On commit 40d083e the plot's rerun
-of the sample stops in ngspice, so the picture was not redrawn; the design
-notes say why.
+The offset before and after cancellation for one mismatch sample (tt, seed 1:
+4.77 mV without auto-zero, 0.79 mV with it), from `make offset-plot` on the
+commit that follows a9a020f (schematic sense amplifier). The earlier picture's
+rerun did not hold the sample's mismatch; the design notes say why.
 
 ![Offset before and after cancellation](doc/offset_before_after.png)
 
