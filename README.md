@@ -37,14 +37,12 @@ which holds the correction for the column's own offset.
 
 ## Results
 
-The figures of the rows and of the access events below come from `signoff
-sim signoff/linebuffer.toml BENCH` runs of every bench whose deck or cells
-changed, on commit 40d083e (checkerboard, access, offset, split, reset,
-powerup, bias and loop at their configured corners), and from the whole `signoff
-run signoff/linebuffer.toml` that `.ci/run` made on a clean clone of commit
-584fea6 for the benches whose circuit did not change since (snm, decoder). The
-bitcell and the read column each pass `signoff run` on their own
-configurations on commit 40d083e. The offset picture names its own run.
+The figures of the rows and of the access events below come from one whole
+`signoff run signoff/linebuffer.toml`, made by `.ci/run` on a clean clone of
+commit 5558258, whose verdict was SIGNOFF OPEN (the bitcell and the read
+column each ended in SIGNOFF PASS); the same figures came from `signoff sim`
+runs of each changed bench on commit 40d083e, whose circuit is the same. The
+split comparison, the offset picture and the crossings name their own runs.
 Offset and split figures are taken over 30 mismatch samples with signoff's
 fixed seeds.
 
@@ -170,7 +168,7 @@ and gain at sae limits. The design notes say why and what the fix would be.
 | Cell | Size (um) | Area (um2) | Checks |
 |---|---|---|---|
 | bitcell | 5.00 x 2.74 | 13.70 | drc, lvs, pex and read_current pass (`signoff run signoff/bitcell.toml`) |
-| read_column | 5.00 x 82.84 | 414.18 | drc, lvs, pex and column_decision pass, and the swapped-drain fault is caught (`signoff run signoff/read_column.toml`) |
+| read_column | 5.00 x 79.30 | 396.48 | drc, lvs, pex and column_decision pass, and the swapped-drain fault is caught (`signoff run signoff/read_column.toml`) |
 
 Sixteen bitcells stack on each read column at the same 5.00 um pitch. The
 pictures are drawn from the built GDS by `make layout-plots`:
@@ -232,31 +230,31 @@ that has the klayout module).
 
 ## CPU time
 
-The whole of `.ci/run` on a clean clone of commit 584fea6 took 35 minutes on
-8 cores, with five runs in parallel because of memory (below), and about 150
+The whole of `.ci/run` on a clean clone of commit 5558258 took 39 minutes on
+8 cores, with five runs in parallel because of memory (below), and about 172
 CPU-minutes of simulation. Each figure is one core's time, from the start to
-the end of every single-threaded run, summed by `python3 -m lbmeas.runtimes`
-over the same run:
+the end of every single-threaded run, as `.ci/run` prints it after each
+configuration (`python3 -m lbmeas.runtimes`):
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| linebuffer | checkerboard | 6 | 65.3 |
-| linebuffer | offset | 150 | 57.6 |
-| linebuffer | split | 30 | 10.5 |
-| linebuffer | reset | 5 | 10.2 |
-| linebuffer | access | 2 | 3.7 |
-| linebuffer | powerup | 1 | 1.6 |
+| linebuffer | offset | 150 | 75.9 |
+| linebuffer | checkerboard | 6 | 66.1 |
+| linebuffer | split | 30 | 14.1 |
+| linebuffer | reset | 5 | 9.8 |
+| linebuffer | access | 2 | 3.4 |
+| linebuffer | powerup | 1 | 1.5 |
 | linebuffer | decoder | 5 | 0.6 |
 | linebuffer | bias | 5 | 0.1 |
 | linebuffer | loop | 5 | 0.1 |
 | linebuffer | snm | 1 | 0.0 |
-| read_column | read_column_decision | 5 | 0.3 |
+| read_column | read_column_decision | 5 | 0.2 |
 | bitcell | read | 5 | 0.1 |
-| Total | | 220 | 150.1 |
+| Total | | 220 | 171.9 |
 
-The offset runs take longer than before (23 s against 8 s each) because every
-search step now runs the timing generator, the decoder and the bench's clock
-buffer and register. DRC, LVS and extraction of the two cells take under a
+The offset and split runs take longer than on commit 584fea6 (30 s against
+23 s for each offset sample) because the row's other 15 drawn cells now sit on
+their wordline. DRC, LVS and extraction of the two cells take under a
 minute.
 
 A run of the whole macro holds about 3.5 GB of memory, so `.ci/run` starts
