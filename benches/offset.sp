@@ -49,24 +49,8 @@ cpre_b pre_b vss 88f
 caz az_tg vss 71f
 cazb azb_tg vss 114f
 csae sae vss 171f
-* wordline: the row's other 15 cells, so that the decoder drives the gates and the wire that
-* the drawn cells hold, as in the macro. Their read bitlines are held at the precharge level,
-* so the coupling of the macro's falling bitlines into the wordline is left out.
-xrow1 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow2 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow3 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow4 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow5 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow6 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow7 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow8 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow9 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow10 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow11 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow12 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow13 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow14 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow15 vss rwl vdd vdd vdd vdd vdd vss bitcell
+* wordline: the row's other 15 drawn cells
+.include row_wordline.inc
 * 15 unselected drawn cells: 0.64 fF of wire and about 0.35 fF of junction each
 cbl rbl vss 15f
 cblb rblb vss 15f
@@ -123,22 +107,6 @@ cwire_rblb rblb vss 7.61f
 * auxiliary gates start away from their settled value
 .ic v(xsa.auxp)={vdd-0.53} v(xsa.auxn)={vdd-0.57}
 .ic v(xcell.q)={data*vdd} v(xcell.qb)={(1-data)*vdd}
-* the row holds a checkerboard
-.ic v(xrow1.q)={1*vdd} v(xrow1.qb)={0*vdd}
-.ic v(xrow2.q)={0*vdd} v(xrow2.qb)={1*vdd}
-.ic v(xrow3.q)={1*vdd} v(xrow3.qb)={0*vdd}
-.ic v(xrow4.q)={0*vdd} v(xrow4.qb)={1*vdd}
-.ic v(xrow5.q)={1*vdd} v(xrow5.qb)={0*vdd}
-.ic v(xrow6.q)={0*vdd} v(xrow6.qb)={1*vdd}
-.ic v(xrow7.q)={1*vdd} v(xrow7.qb)={0*vdd}
-.ic v(xrow8.q)={0*vdd} v(xrow8.qb)={1*vdd}
-.ic v(xrow9.q)={1*vdd} v(xrow9.qb)={0*vdd}
-.ic v(xrow10.q)={0*vdd} v(xrow10.qb)={1*vdd}
-.ic v(xrow11.q)={1*vdd} v(xrow11.qb)={0*vdd}
-.ic v(xrow12.q)={0*vdd} v(xrow12.qb)={1*vdd}
-.ic v(xrow13.q)={1*vdd} v(xrow13.qb)={0*vdd}
-.ic v(xrow14.q)={0*vdd} v(xrow14.qb)={1*vdd}
-.ic v(xrow15.q)={1*vdd} v(xrow15.qb)={0*vdd}
 
 * offset without auto-zero: both auxiliary gates tied to one source at the outputs' common mode
 vtie tie 0 {vtie}

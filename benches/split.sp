@@ -50,24 +50,8 @@ cpre_b pre_b vss 88f
 caz az vss 71f
 cazb azb vss 114f
 csae sae vss 171f
-* wordline: the row's other 15 cells, so that the decoder drives the gates and the wire that
-* the drawn cells hold, as in the macro. Their read bitlines are held at the precharge level,
-* so the coupling of the macro's falling bitlines into the wordline is left out.
-xrow1 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow2 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow3 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow4 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow5 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow6 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow7 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow8 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow9 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow10 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow11 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow12 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow13 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow14 vss rwl vdd vdd vdd vdd vdd vss bitcell
-xrow15 vss rwl vdd vdd vdd vdd vdd vss bitcell
+* wordline: the row's other 15 drawn cells
+.include row_wordline.inc
 * read data wire to the output flop, and its D pin
 cdout dout vss 12f
 
@@ -124,22 +108,6 @@ breverse_c rbl vss i = {max(share-1,0)*data} * i(vsense_c) * v(gate)
 .ic v(xcell13.q)={(1-data)*vdd} v(xcell13.qb)={data*vdd}
 .ic v(xcell14.q)={(1-data)*vdd} v(xcell14.qb)={data*vdd}
 .ic v(xcell15.q)={(1-data)*vdd} v(xcell15.qb)={data*vdd}
-* the row holds a checkerboard
-.ic v(xrow1.q)={1*vdd} v(xrow1.qb)={0*vdd}
-.ic v(xrow2.q)={0*vdd} v(xrow2.qb)={1*vdd}
-.ic v(xrow3.q)={1*vdd} v(xrow3.qb)={0*vdd}
-.ic v(xrow4.q)={0*vdd} v(xrow4.qb)={1*vdd}
-.ic v(xrow5.q)={1*vdd} v(xrow5.qb)={0*vdd}
-.ic v(xrow6.q)={0*vdd} v(xrow6.qb)={1*vdd}
-.ic v(xrow7.q)={1*vdd} v(xrow7.qb)={0*vdd}
-.ic v(xrow8.q)={0*vdd} v(xrow8.qb)={1*vdd}
-.ic v(xrow9.q)={1*vdd} v(xrow9.qb)={0*vdd}
-.ic v(xrow10.q)={0*vdd} v(xrow10.qb)={1*vdd}
-.ic v(xrow11.q)={1*vdd} v(xrow11.qb)={0*vdd}
-.ic v(xrow12.q)={0*vdd} v(xrow12.qb)={1*vdd}
-.ic v(xrow13.q)={1*vdd} v(xrow13.qb)={0*vdd}
-.ic v(xrow14.q)={0*vdd} v(xrow14.qb)={1*vdd}
-.ic v(xrow15.q)={1*vdd} v(xrow15.qb)={0*vdd}
 
 .csparam second_edge={0.5e-9+period_ns*1e-9}
 
