@@ -38,6 +38,7 @@ xclosed rbl rbl az azb sae rst_n dout_closed vbn vdd vss sense_amp
 
 * wire loads inside the sense amplifier, from the extracted read column (signoff extract
 * signoff/read_column.toml read_column), with the coupling across each pair as its own capacitor
+* on both copies of the core; the figures are those of sense_amp_wires.inc, whose node names differ
 cwire_open_outp xopen.outp vss 5.96f
 cwire_open_outn xopen.outn vss 5.96f
 ccouple_open_out xopen.outp xopen.outn 0.48f

@@ -86,20 +86,8 @@ bsplit_c vss rblb i = {min(share,1)*data} * i(vsense_c) * v(gate)
 breverse_t rblb vss i = {max(share-1,0)*(1-data)} * i(vsense_t) * v(gate)
 breverse_c rbl vss i = {max(share-1,0)*data} * i(vsense_c) * v(gate)
 
-* wire loads inside the sense amplifier, from the extracted read column (signoff extract
-* signoff/read_column.toml read_column), with the coupling across each pair as its own capacitor
-cwire_outp xsa.xcore.outp vss 5.96f
-cwire_outn xsa.xcore.outn vss 5.96f
-ccouple_out xsa.xcore.outp xsa.xcore.outn 0.48f
-cwire_holdp xsa.auxp vss 4.59f
-cwire_holdn xsa.auxn vss 6.79f
-ccouple_hold xsa.auxp xsa.auxn 0.64f
-cwire_sa_p xsa.xcore.sa_p vss 3.8f
-cwire_sa_n xsa.xcore.sa_n vss 3.64f
-ccouple_sa xsa.xcore.sa_p xsa.xcore.sa_n 0.79f
-cwire_xp xsa.xcore.xp vss 1.64f
-cwire_xn xsa.xcore.xn vss 1.62f
-ccouple_x xsa.xcore.xp xsa.xcore.xn 0.36f
+* wire loads inside the sense amplifier, from the extracted read column
+.include sense_amp_wires.inc
 * the drawn column's own wire on the read bitlines
 cwire_rbl rbl vss 7.68f
 cwire_rblb rblb vss 7.61f

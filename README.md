@@ -267,7 +267,7 @@ one parallel run for each 4 GB that is free.
 | spice/ | One hand-written subcircuit for each block. `array.spice` is written by `gen_array.py`, `ctrl.spice` by `ctrl_spice.py` from the Yosys netlist. |
 | layout/ | Magic Tcl scripts that draw the bitcell and the read column from the kit's device generators, and `plot.py`, which draws a PNG of a built GDS |
 | rtl/ | Control logic in SystemVerilog and its Yosys script |
-| benches/ | ngspice decks, one for each bench, and `row_wordline.inc`, the wordline's other 15 cells that the split and offset decks include |
+| benches/ | ngspice decks, one for each bench, and two files that several decks include: `row_wordline.inc`, the wordline's other 15 cells (split, offset), and `sense_amp_wires.inc`, the sense amplifier's wire loads (offset, bias, latch) |
 | lbmeas/ | Measurements that a deck cannot make (noise margins, idle probes, loop gain, checkerboard errors, the offset budget and plot), with tests in tests/ |
 | signoff/ | Configurations of the macro and of the two drawn cells, locked limits and the pending list |
 | crossings/ | Configuration of the sense amplifier's corner crossings, run by `make crossings` outside CI |
