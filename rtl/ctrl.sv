@@ -30,19 +30,22 @@ module ctrl (
         end
     end
 
-    // Enables, write data and collision flag
+    // Enables and write data
     always_ff @(posedge clk_ctrl or negedge rst_n) begin
         if (!rst_n) begin
-            we        <= 1'b0;
-            re        <= 1'b0;
-            d_q       <= '0;
-            collision <= 1'b0;
+            we  <= 1'b0;
+            re  <= 1'b0;
+            d_q <= '0;
         end else begin
-            we        <= wen_a;
-            re        <= ren_b;
-            d_q       <= din_a;
-            collision <= wen_a && ren_b && (addr_a == addr_b);
+            we  <= wen_a;
+            re  <= ren_b;
+            d_q <= din_a;
         end
     end
+
+    // Collision flag
+    // The compare follows the registers, because ahead of them it needs about 1.3 ns of the
+    // inputs' 0.3 ns set-up at the slow corner. The flag is valid late in the cycle it covers.
+    assign collision = we && re && (a_q == b_q);
 
 endmodule
