@@ -1,0 +1,597 @@
+"""Corner figures of the real-number model, from short decks of each block alone."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lbmeas.budget import residual_terms, total
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
+MISMATCH_SEEDS = range(1, 17)
+PERIOD_NS = 8.0
+
+# Order of the model's parameters in model/linebuffer.sv
+PARAMETERS = (
+    "VDD_V", "CLOCK_NS", "ADDRESS_CLOCK_NS", "REGISTER_NS", "WORDLINE_ENABLE_NS",
+    "WORDLINE_DISABLE_NS", "DECODE_RISE_NS", "DECODE_FALL_NS", "SENSE_ENABLE_NS",
+    "READ_CURRENT_UA", "BITLINE_FF", "REFERENCE_SPLIT_MV", "RESOLVE_NS", "RESOLVE_TAU_NS",
+    "OUTPUT_NS", "OFFSET_SIGMA_MV",
+)
+
+
+class ModelError(RuntimeError):
+    """A block deck that did not run, or a figure that it did not print."""
+
+
+def say(text):
+    print(f"model_blocks: {text}", file=sys.stderr, flush=True)
+
+
+# ngspice runs
+
+def read_figures(text, names, deck):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{deck}: '{line.strip()}' is not a number") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError(f"{deck} printed no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(figures[name])]
+    if bad:
+        raise ModelError(f"{deck} printed {', '.join(bad)} as a non-finite number")
+    return figures
+
+
+def run_deck(folder, name, body, names, header, strict=True):
+    """Write one deck beside the run's header and cells, run it, and return the named figures.
+
+    strict=False lets measures other than the named ones fail, with the errors that follow them.
+    """
+    deck = folder / f"{name}.sp"
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    say(f"running {deck.name}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise ModelError(f"ngspice stopped on {deck.name} with exit {done.returncode}; see {log}")
+    for line in done.stdout.splitlines():
+        follow_on = re.match(r"(?i)^\s*error: (measure|rhs )", line)
+        if (re.match(r"(?i)^\s*error\b", line) and (strict or not follow_on)) or "valid modelname" in line:
+            raise ModelError(f"{deck.name}: {line.strip()}; see {log}")
+    figures = read_figures(done.stdout, names, deck.name)
+    say(f"{name}: " + ", ".join(f"{key} {figures[key]:.4g}" for key in names[:12]))
+    return figures
+
+
+def positive(figures, deck, *names):
+    for name in names:
+        if not figures[name] > 0:
+            raise ModelError(f"{deck}: {name} = {figures[name]:g} is not positive")
+
+
+SUPPLIES = """vsupply vdd 0 {vdd}
+vground vss 0 0
+vbench vdd_bench 0 {vdd}
+vhalf half 0 {vdd/2}
+"""
+
+
+def ports(prefix, count):
+    return " ".join(f"{prefix}{index}" for index in range(count))
+
+
+def row_cells(wordline, name, count=15):
+    """The other cells of a row on one wordline, read bitlines at the precharge level."""
+    lines = [f"x{name}{index} vss {wordline} vdd vdd vdd vdd vdd vss bitcell" for index in range(count)]
+    lines += [f".ic v(x{name}{index}.q)={{{index % 2}*vdd}} v(x{name}{index}.qb)={{{1 - index % 2}*vdd}}"
+              for index in range(count)]
+    return "\n".join(lines)
+
+
+# Registers and clock buffers
+
+def registers_deck():
+    return SUPPLIES + f"""
+* clock edges at 2, 10 and 18 ns; ren_b and addr_b0 rise at 6 ns and fall at 14 ns
+vclk clk_in 0 pulse(0 {{vdd}} 1.95n 100p 100p 3.9n 8n)
+vrst rst_in 0 pwl(0 0 1n 0 1.1n {{vdd}})
+vstep step_in 0 pwl(0 0 6n 0 6.1n {{vdd}} 14n {{vdd}} 14.1n 0)
+vlow low_in 0 0
+xbuf_clk clk_in vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
+xbuf_rst rst_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+xbuf_ren step_in vss vss vdd_bench vdd_bench ren_b sky130_fd_sc_hd__buf_2
+xbuf_b0 step_in vss vss vdd_bench vdd_bench addr_b0 sky130_fd_sc_hd__buf_2
+xbuf_low low_in vss vss vdd_bench vdd_bench low sky130_fd_sc_hd__buf_2
+
+xclkbuf_addr clk vss vss vdd vdd clk_addr sky130_fd_sc_hd__clkbuf_4
+xclkbuf_ctrl clk vss vss vdd vdd clk_ctrl sky130_fd_sc_hd__clkbuf_4
+xctrl clk_addr clk_ctrl rst_n low low low low low {" ".join(["low"] * 16)}
++ ren_b addr_b0 low low low we re {ports("a_q", 4)} {ports("d_q", 16)} {ports("b_q", 4)} collision vdd vss ctrl
+
+* next stages: the timing generator and both decoders
+xtiming clk_ctrl re we rst_n pre_b az azb rwl_en sae wde wwl_en vdd vss timing_gen
+xdecoder_a {ports("a_q", 4)} wwl_en {ports("wwl", 16)} vdd vss row_decoder
+xdecoder_b {ports("b_q", 4)} rwl_en {ports("rwl", 16)} vdd vss row_decoder
+
+* wires of the macro
+cwire_clk clk vss 4f
+cwire_clk_addr clk_addr vss 6f
+cwire_clk_ctrl clk_ctrl vss 12f
+cwire_re re vss 4f
+cwire_we we vss 4f
+{chr(10).join(f"cwire_b_q{index} b_q{index} vss 4f" for index in range(4))}
+{chr(10).join(f"cwire_a_q{index} a_q{index} vss 4f" for index in range(4))}
+
+.tran 10p 22n 0 50p
+.control
+save v(half) v(clk) v(clk_addr) v(clk_ctrl) v(re) v(b_q0)
+run
+let h = v(half)[0]
+meas tran clock_s trig v(clk) val=$&h rise=2 targ v(clk_ctrl) val=$&h rise=2
+meas tran address_clock_s trig v(clk) val=$&h rise=2 targ v(clk_addr) val=$&h rise=2
+meas tran enable_s trig v(clk_ctrl) val=$&h rise=2 targ v(re) val=$&h rise=1
+meas tran address_rise_s trig v(clk_addr) val=$&h rise=2 targ v(b_q0) val=$&h rise=1
+meas tran address_fall_s trig v(clk_addr) val=$&h rise=3 targ v(b_q0) val=$&h fall=1
+let clock_ns = clock_s * 1e9
+let address_clock_ns = address_clock_s * 1e9
+let enable_ns = enable_s * 1e9
+let address_rise_ns = address_rise_s * 1e9
+let address_fall_ns = address_fall_s * 1e9
+echo "clock_ns = $&clock_ns"
+echo "address_clock_ns = $&address_clock_ns"
+echo "enable_ns = $&enable_ns"
+echo "address_rise_ns = $&address_rise_ns"
+echo "address_fall_ns = $&address_fall_ns"
+.endc
+"""
+
+
+# Timing generator
+
+TIMING_EVENTS = {
+    "azb_rise": ("azb", "rise"), "az_fall": ("az", "fall"), "pre_rise": ("pre_b", "rise"),
+    "wordline_enable": ("rwl_en", "rise"), "wordline_disable": ("rwl_en", "fall"),
+    "sense_enable": ("sae", "rise"), "sense_disable": ("sae", "fall"), "pre_fall": ("pre_b", "fall"),
+    "az_rise": ("az", "rise"), "azb_fall": ("azb", "fall"),
+}
+
+
+def timing_deck():
+    measures = []
+    for event, (node, sense) in TIMING_EVENTS.items():
+        measures.append(f"meas tran {event}_s trig v(clk_ctrl) val=$&h rise=2 targ v({node}) val=$&h td=9.9n {sense}=1")
+        measures.append(f"let {event}_ns = {event}_s * 1e9")
+        measures.append(f'echo "{event}_ns = $&{event}_ns"')
+    return SUPPLIES + f"""
+* clock edges at 2 and 10 ns through the macro's clock buffer, enables registered high
+vclk clk_in 0 pulse(0 {{vdd}} 1.95n 100p 100p 3.9n 8n)
+vrst rst_in 0 pwl(0 0 1n 0 1.1n {{vdd}})
+vhigh high_in 0 pwl(0 0 0.5n 0 0.6n {{vdd}})
+vlow low_in 0 0
+xbuf_clk clk_in vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
+xclkbuf_ctrl clk vss vss vdd vdd clk_ctrl sky130_fd_sc_hd__clkbuf_4
+xbuf_rst rst_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+xbuf_re high_in vss vss vdd_bench vdd_bench re sky130_fd_sc_hd__buf_2
+xbuf_we high_in vss vss vdd_bench vdd_bench we sky130_fd_sc_hd__buf_2
+xbuf_low low_in vss vss vdd_bench vdd_bench low sky130_fd_sc_hd__buf_2
+
+xtiming clk_ctrl re we rst_n pre_b az azb rwl_en sae wde wwl_en vdd vss timing_gen
+
+* next stages: both decoders, and the sixteen columns as capacitance
+xdecoder_a low low low low wwl_en {ports("wwl", 16)} vdd vss row_decoder
+xdecoder_b low low low low rwl_en {ports("rwl", 16)} vdd vss row_decoder
+* clock: 12 fF of wire and the clock pins of the 31 registers (1.0 fF each)
+cclk_ctrl clk_ctrl vss 43f
+* 4 fF of wire from the generator, then sixteen columns of gate and drawn wire each:
+* pre_b 4.35 + 1.2 fF, az 2.9 + 1.6 fF, azb 5.7 + 1.6 fF, sae 7.0 + 4.1 fF
+cpre_b pre_b vss 93f
+caz az vss 76f
+cazb azb vss 121f
+csae sae vss 182f
+* wde: 20 fF of wire and sixteen write drivers' gates of 3 um (about 5 fF each)
+cwde wde vss 100f
+cwire_rwl_en rwl_en vss 6f
+cwire_wwl_en wwl_en vss 6f
+
+.tran 10p 20n 0 50p
+.control
+save v(half) v(clk_ctrl) v(azb) v(az) v(pre_b) v(rwl_en) v(sae)
+run
+let h = v(half)[0]
+{chr(10).join(measures)}
+.endc
+"""
+
+
+# Read decoder and wordline
+
+def decoder_deck():
+    return SUPPLIES + f"""
+* wordline enable high from 2 to 3 ns, row 0 addressed
+ven en_in 0 pwl(0 0 2n 0 2.1n {{vdd}} 3n {{vdd}} 3.1n 0)
+vlow low_in 0 0
+xbuf_en en_in vss vss vdd_bench vdd_bench en sky130_fd_sc_hd__clkbuf_4
+xbuf_low low_in vss vss vdd_bench vdd_bench low sky130_fd_sc_hd__buf_2
+xdecoder low low low low en rwl {ports("unused", 15)} vdd vss row_decoder
+* 30 um of wire from the timing generator
+cwire_en en vss 6f
+
+* the row's 16 drawn cells
+{row_cells("rwl", "row", 16)}
+
+.tran 5p 5n 0 20p
+.control
+save v(half) v(en) v(rwl)
+run
+let h = v(half)[0]
+meas tran rise_s trig v(en) val=$&h rise=1 targ v(rwl) val=$&h rise=1
+meas tran fall_s trig v(en) val=$&h fall=1 targ v(rwl) val=$&h fall=1
+let decode_rise_ns = rise_s * 1e9
+let decode_fall_ns = fall_s * 1e9
+echo "decode_rise_ns = $&decode_rise_ns"
+echo "decode_fall_ns = $&decode_fall_ns"
+.endc
+"""
+
+
+# Read column with its bitlines
+
+COLUMN_LINES = ("pre_b", "az", "azb", "sae", "wl_one", "wl_zero")
+# Each read names its cell and the share of the cell's current that reaches the bitline. The
+# last two reads return the rest to the falling bitline, for a smaller split in the same window.
+READS = (("one", 1.0), ("zero", 1.0), ("one", 0.25), ("zero", 0.25))
+READ_START_NS = 2.0
+
+
+def column_edges(timing, shift, calibrate=False):
+    """PWL corners of each control line's bench input over the four reads.
+
+    A read at base time b follows the timing generator's own events. shift holds each line's
+    buffer delay by edge, taken from
+    a first run, so that the buffered edges land on the events. That first run (calibrate)
+    holds each wordline for 1 ns at least, since a short pulse through the buffer may never
+    reach half of vdd.
+    """
+    edges = {line: [] for line in COLUMN_LINES}
+    on = timing["wordline_fall"] - timing["wordline_rise"]
+    if calibrate:
+        on = max(on, 1.0)
+    for index, (cell, reaching) in enumerate(READS):
+        base = READ_START_NS + PERIOD_NS * index
+        edges["pre_b"] += [(base + timing["pre_rise"], 1), (base + timing["pre_fall"], 0)]
+        edges["az"] += [(base + timing["az_fall"], 0), (base + timing["az_rise"], 1)]
+        edges["azb"] += [(base + timing["azb_rise"], 1), (base + timing["azb_fall"], 0)]
+        edges["sae"] += [(base + timing["sense_enable"], 1), (base + timing["sense_disable"], 0)]
+        rise = base + timing["wordline_rise"]
+        edges[f"wl_{cell}"] += [(rise, 1), (rise + on, 0)]
+    start = {"pre_b": 0, "az": 1, "azb": 0, "sae": 0, "wl_one": 0, "wl_zero": 0}
+    sources = []
+    for line in COLUMN_LINES:
+        points = [(0.0, start[line])]
+        for time, level in edges[line]:
+            moved = time - shift.get((line, level), 0.0)
+            points += [(moved - 0.05, 1 - level), (moved + 0.05, level)]
+        text = " ".join(f"{time:.4f}n {{{level}*vdd}}" for time, level in points)
+        sources.append(f"v{line}_in {line}_in 0 pwl({text})")
+    return "\n".join(sources)
+
+
+def column_deck(timing, shift, flat, calibrate=False):
+    latch = "xcolumn.xsense_xcore_" if flat else "xcolumn.xsense.xcore."
+    measures = []
+
+    # buffer delay of each line at its first two edges
+    for line in COLUMN_LINES:
+        for level, sense in ((1, "rise"), (0, "fall")):
+            name = f"lag_{line}_{level}"
+            measures.append(f"meas tran {name}_s trig v({line}_in) val=$&h {sense}=1 targ v({line}) val=$&h {sense}=1")
+            measures.append(f"let {name}_ns = {name}_s * 1e9")
+            measures.append(f'echo "{name}_ns = $&{name}_ns"')
+
+    # events and levels of each read
+    for index, (cell, reaching) in enumerate(READS):
+        base = f"{READ_START_NS + PERIOD_NS * index - 0.5}n"
+        node = "sa_n" if cell == "one" else "sa_p"
+        sense = "rise" if cell == "one" else "fall"
+        rows = [
+            f"meas tran sae{index}_s when v(sae)=$&h rise=1 td={base}",
+            *[f"meas tran wl{edge}{index}_s when v(wl_{cell})=$&h {sense}=1 td={base}"
+              for edge, sense in (("r", "rise"), ("f", "fall")) if reaching == 1.0],
+            f"meas tran decision{index}_s when v({latch}{node})=$&h fall=1 td={base}",
+            f"meas tran dout{index}_s when v(dout)=$&h {sense}=1 td={base}",
+            f"meas tran split{index}_v find split at=sae{index}_s",
+            f"meas tran diff{index}_v find preamp at=sae{index}_s",
+            f"meas tran qt{index}_c integ i(vsense_{cell}_t) from={base} to=sae{index}_s",
+            f"meas tran qc{index}_c integ i(vsense_{cell}_c) from={base} to=sae{index}_s",
+        ]
+        for name in ("sae", "decision", "dout", *(("wlr", "wlf") if reaching == 1.0 else ())):
+            rows.append(f"let {name}{index}_ns = {name}{index}_s * 1e9")
+            rows.append(f'echo "{name}{index}_ns = $&{name}{index}_ns"')
+        rows += [
+            f"let split{index}_mv = split{index}_v * 1000",
+            f"let diff{index}_mv = diff{index}_v * 1000",
+            f"let charge{index}_fc = max(abs(qt{index}_c), abs(qc{index}_c)) * 1e15",
+            f'echo "split{index}_mv = $&split{index}_mv"',
+            f'echo "diff{index}_mv = $&diff{index}_mv"',
+            f'echo "charge{index}_fc = $&charge{index}_fc"',
+        ]
+        measures += rows
+
+    stop = READ_START_NS + PERIOD_NS * len(READS)
+    share = 1 - READS[-1][1]
+    returned = READ_START_NS + PERIOD_NS * (len(READS) - 2.5)
+    cells = "\n".join(f"xcell{index} vss vss vdd vdd rbl rblb vdd vss bitcell" for index in range(14))
+    states = "\n".join(f".ic v(xcell{index}.q)={{{index % 2}*vdd}} v(xcell{index}.qb)={{{1 - index % 2}*vdd}}"
+                       for index in range(14))
+    return SUPPLIES + f"""
+ireference vdd ibias 10u
+vlow low_in 0 0
+vrst rst_in 0 pwl(0 0 0.5n 0 0.6n {{vdd}})
+xbuf_rst rst_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+xbuf_low low_in vss vss vdd_bench vdd_bench low sky130_fd_sc_hd__buf_2
+
+* control lines from bench buffers, placed at the timing generator's events
+{column_edges(timing, shift, calibrate)}
+xbuf_pre pre_b_in vss vss vdd_bench vdd_bench pre_b sky130_fd_sc_hd__clkbuf_16
+xbuf_az az_in vss vss vdd_bench vdd_bench az sky130_fd_sc_hd__clkbuf_16
+xbuf_azb azb_in vss vss vdd_bench vdd_bench azb sky130_fd_sc_hd__clkbuf_16
+xbuf_sae sae_in vss vss vdd_bench vdd_bench sae sky130_fd_sc_hd__clkbuf_16
+* a buf_2 is about the size of the decoder's wordline driver
+xbuf_wl_one wl_one_in vss vss vdd_bench vdd_bench wl_one sky130_fd_sc_hd__buf_2
+xbuf_wl_zero wl_zero_in vss vss vdd_bench vdd_bench wl_zero sky130_fd_sc_hd__buf_2
+* the other 15 columns' gate load and wire, and 4 fF from the generator
+cpre_b pre_b vss 88f
+caz az vss 71f
+cazb azb vss 114f
+csae sae vss 171f
+
+* column under test, its bias, and the output flop's D pin
+xcolumn rbl rblb pre_b az azb sae rst_n dout vbn vdd vss read_column
+xbias ibias vbn vdd vss sense_bias
+cwire_vbn vbn vss 14f
+cwire_dout dout vss 10f
+xflop low dout vss vss vdd_bench vdd_bench flop_q sky130_fd_sc_hd__dfxtp_1
+
+* selected cells, one holding each bit, and 14 more on the bitlines
+xcell_one vss wl_one vdd vdd one_t one_c vdd vss bitcell
+vsense_one_t rbl one_t 0
+vsense_one_c rblb one_c 0
+xcell_zero vss wl_zero vdd vdd zero_t zero_c vdd vss bitcell
+vsense_zero_t rbl zero_t 0
+vsense_zero_c rblb zero_c 0
+.ic v(xcell_one.q)={{vdd}} v(xcell_one.qb)=0 v(xcell_zero.q)=0 v(xcell_zero.qb)={{vdd}}
+
+* in the last reads a share of each selected cell's current is returned to its bitline, as the
+* split bench does, so the split keeps the cell's time course
+vreturn return 0 pwl(0 0 {returned:.3f}n 0 {returned + 0.1:.3f}n 1)
+breturn_one_t vss rbl i = {share} * i(vsense_one_t) * v(return)
+breturn_one_c vss rblb i = {share} * i(vsense_one_c) * v(return)
+breturn_zero_t vss rbl i = {share} * i(vsense_zero_t) * v(return)
+breturn_zero_c vss rblb i = {share} * i(vsense_zero_c) * v(return)
+{cells}
+{states}
+
+* each selected wordline carries its row's other 15 cells
+{row_cells("wl_one", "row_one")}
+{row_cells("wl_zero", "row_zero")}
+
+.tran 5p {stop}n 0 50p
+.control
+save v(half) v(rbl) v(rblb) v(sae) v(dout) v({latch}sa_n) v({latch}sa_p) v({latch}outp) v({latch}outn)
+save i(vsense_one_t) i(vsense_one_c) i(vsense_zero_t) i(vsense_zero_c)
+{chr(10).join(f"save v({line}) v({line}_in)" for line in COLUMN_LINES)}
+run
+let h = v(half)[0]
+let split = v(rbl) - v(rblb)
+let preamp = v({latch}outp) - v({latch}outn)
+{chr(10).join(measures)}
+.endc
+"""
+
+
+def column_figures(figures):
+    """Resolution against split, output delay, and read current and bitline capacitance."""
+    reads = []
+    for index, (cell, reaching) in enumerate(READS):
+        split = abs(figures[f"split{index}_mv"])
+        if split <= 0:
+            raise ModelError(f"column deck: read {index} has no split at sae")
+        read = {
+            "cell": cell, "split_mv": split, "charge_fc": figures[f"charge{index}_fc"],
+            "resolve_ns": figures[f"decision{index}_ns"] - figures[f"sae{index}_ns"],
+            "output_ns": figures[f"dout{index}_ns"] - figures[f"decision{index}_ns"],
+        }
+        if not 0 < read["resolve_ns"] < 2 or not 0 < read["output_ns"] < 2:
+            raise ModelError(f"column deck: read {index} was not decided within 2 ns of sae")
+        # Only the full reads set the current and the capacitance
+        if reaching == 1.0:
+            read["on_ns"] = figures[f"wlf{index}_ns"] - figures[f"wlr{index}_ns"]
+            if read["on_ns"] <= 0:
+                raise ModelError(f"column deck: read {index} has a wordline of {read['on_ns']:g} ns")
+        reads.append(read)
+
+    # The slower polarity of the nominal reads sets the model, as the worst bit sets clock-to-data
+    nominal = max(reads[:2], key=lambda read: read["resolve_ns"] + read["output_ns"])
+    smaller = reads[2] if nominal["cell"] == "one" else reads[3]
+    if not smaller["split_mv"] < nominal["split_mv"]:
+        raise ModelError("column deck: the returned read's split is not below the full one")
+    tau = (smaller["resolve_ns"] - nominal["resolve_ns"]) / math.log(nominal["split_mv"] / smaller["split_mv"])
+    return {
+        "READ_CURRENT_UA": nominal["charge_fc"] / nominal["on_ns"],
+        "BITLINE_FF": nominal["charge_fc"] / (nominal["split_mv"] / 1000),
+        "REFERENCE_SPLIT_MV": nominal["split_mv"],
+        "RESOLVE_NS": nominal["resolve_ns"],
+        # Less split never resolves faster: a fit below 0 is two nearly equal times
+        "RESOLVE_TAU_NS": max(tau, 0.0),
+        "OUTPUT_NS": nominal["output_ns"],
+    }, reads, tau
+
+
+# Sense amplifier offset terms
+
+def bench_body(name, keep=()):
+    """A bench deck of the project without its title, its leaf cell includes and its .end."""
+    path = ROOT / "benches" / f"{name}.sp"
+    lines = []
+    for line in path.read_text().splitlines()[1:]:
+        include = re.match(r"\.include\s+(\S+)", line, re.I)
+        if include and include.group(1).startswith("../spice/") and Path(include.group(1)).stem not in keep:
+            continue
+        if include:
+            line = f".include {(path.parent / include.group(1)).resolve()}"
+        if line.strip().lower() == ".end":
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def mismatch_header(header, seed, folder):
+    """The corner's header with the kit's mismatch switched on and a fixed seed."""
+    text = Path(header).read_text()
+    if ".param MC_MM_SWITCH=0" not in text or not re.search(r"(?m)^\.option seed=\d+", text):
+        raise ModelError(f"{header} has no mismatch switch or seed to set")
+    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    text = re.sub(r"(?m)^\.option seed=\d+", f".option seed={seed}", text)
+    path = folder / f"header_seed{seed}.spice"
+    path.write_text(text)
+    return path
+
+
+def wordline_gain(a1, tau_ns, on_ns, hold_ns):
+    """Preamplifier gain at sae for a split that ramps for on_ns and then holds for hold_ns."""
+    ramp = 1 - (tau_ns / on_ns) * (1 - math.exp(-on_ns / tau_ns))
+    return a1 * (1 - (1 - ramp) * math.exp(-hold_ns / tau_ns))
+
+
+def offset_sigma(folder, header, on_ns, hold_ns, temperature):
+    nominal = run_deck(folder, "bias", bench_body("bias"), ("a1", "loop_gain", "tau_ns"), header)
+    positive(nominal, "bias", "a1", "tau_ns")
+    vos1, injection, latch = [], [], []
+    for seed in MISMATCH_SEEDS:
+        seeded = mismatch_header(header, seed, folder)
+        figures = run_deck(folder, f"bias_seed{seed}", bench_body("bias"), ("vos1_mv", "injection_mv"), seeded)
+        vos1.append(figures["vos1_mv"])
+        injection.append(figures["injection_mv"])
+        figures = run_deck(folder, f"latch_seed{seed}", bench_body("latch"), ("latch_offset_mv",), seeded)
+        latch.append(figures["latch_offset_mv"])
+    gain = wordline_gain(nominal["a1"], nominal["tau_ns"], on_ns, hold_ns)
+    terms = residual_terms(nominal["a1"], gain, nominal["loop_gain"], float(np.std(vos1, ddof=1)),
+                           float(np.std(latch, ddof=1)), float(np.std(injection, ddof=1)))
+    details = {
+        "a1": nominal["a1"], "loop_gain": nominal["loop_gain"], "preamp_tau_ns": nominal["tau_ns"],
+        "gain_at_sae": gain, "vos1_sigma_mv": float(np.std(vos1, ddof=1)),
+        "latch_sigma_mv": float(np.std(latch, ddof=1)), "injection_sigma_mv": float(np.std(injection, ddof=1)),
+        **{f"{name}_term_mv": value for name, value in terms.items()},
+    }
+    return total(terms), details
+
+
+# All blocks of one corner
+
+def characterize(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    netlist_text = Path(netlist).read_text()
+    flat = "xsense_xcore_sa_n" in netlist_text
+    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, read column {'extracted' if flat else 'schematic'}")
+
+    figures = {"VDD_V": float(os.environ["SIGNOFF_VDD"])}
+    extra = {}
+
+    registers = run_deck(folder, "registers", registers_deck(),
+                         ("clock_ns", "address_clock_ns", "enable_ns", "address_rise_ns", "address_fall_ns"), header)
+    positive(registers, "registers", *registers)
+    figures["CLOCK_NS"] = registers["clock_ns"]
+    figures["ADDRESS_CLOCK_NS"] = registers["address_clock_ns"]
+    figures["REGISTER_NS"] = max(registers["address_rise_ns"], registers["address_fall_ns"])
+    extra["enable_ns"] = registers["enable_ns"]
+
+    timing = run_deck(folder, "timing", timing_deck(), tuple(f"{event}_ns" for event in TIMING_EVENTS), header)
+    positive(timing, "timing", *timing)
+    figures["WORDLINE_ENABLE_NS"] = timing["wordline_enable_ns"]
+    figures["WORDLINE_DISABLE_NS"] = timing["wordline_disable_ns"]
+    figures["SENSE_ENABLE_NS"] = timing["sense_enable_ns"]
+
+    decoder = run_deck(folder, "decoder", decoder_deck(), ("decode_rise_ns", "decode_fall_ns"), header)
+    positive(decoder, "decoder", *decoder)
+    figures["DECODE_RISE_NS"] = decoder["decode_rise_ns"]
+    figures["DECODE_FALL_NS"] = decoder["decode_fall_ns"]
+
+    # Column events after the clk_ctrl edge; a second run takes out the bench buffers' delays
+    events = {event: timing[f"{event}_ns"] for event in TIMING_EVENTS}
+    events["wordline_rise"] = timing["wordline_enable_ns"] + decoder["decode_rise_ns"]
+    events["wordline_fall"] = timing["wordline_disable_ns"] + decoder["decode_fall_ns"]
+    lags = [f"lag_{line}_{level}_ns" for line in COLUMN_LINES for level in (1, 0)]
+    if events["wordline_fall"] - events["wordline_rise"] <= 0.05:
+        raise ModelError(f"the read wordline is at half of vdd for {events['wordline_fall'] - events['wordline_rise']:.3f} ns "
+                         "at most, so the column deck has no read to measure")
+    names = list(lags)
+    for index, (cell, reaching) in enumerate(READS):
+        names += [f"{name}{index}_ns" for name in ("sae", "decision", "dout")]
+        names += [f"{name}{index}_ns" for name in ("wlr", "wlf") if reaching == 1.0]
+        names += [f"split{index}_mv", f"diff{index}_mv", f"charge{index}_fc"]
+    first = run_deck(folder, "column_first", column_deck(events, {}, flat, calibrate=True), lags, header, strict=False)
+    shift = {(line, level): first[f"lag_{line}_{level}_ns"] for line in COLUMN_LINES for level in (1, 0)}
+    column = run_deck(folder, "column", column_deck(events, shift, flat), names, header, strict=False)
+    column_terms, reads, fitted = column_figures(column)
+    extra["resolve_tau_fit_ns"] = fitted
+    figures.update(column_terms)
+    for index, read in enumerate(reads):
+        for key, value in read.items():
+            if key != "cell":
+                extra[f"column_read{index}_{key}"] = value
+
+    on = events["wordline_fall"] - events["wordline_rise"]
+    hold = events["sense_enable"] - events["wordline_fall"]
+    sigma, details = offset_sigma(folder, header, on, hold, float(os.environ.get("SIGNOFF_TEMP", 27)))
+    figures["OFFSET_SIGMA_MV"] = sigma
+    extra.update(details)
+
+    missing = [name for name in PARAMETERS if name not in figures]
+    if missing:
+        raise ModelError(f"no figure for {', '.join(missing)}")
+    return figures, extra
+
+
+def write_figures(figures, path):
+    Path(path).write_text("".join(f"{name} = {figures[name]:.6g}\n" for name in PARAMETERS))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lbmeas.model_blocks")
+    parser.add_argument("action", choices=["characterize"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    options = parser.parse_args(arguments)
+    try:
+        figures, extra = characterize(options.dir)
+    except (ModelError, OSError, KeyError, ValueError) as error:
+        say(f"failed: {error}")
+        return 1
+    write_figures(figures, Path(options.dir) / "model_figures.txt")
+    for name in PARAMETERS:
+        print(f"{name.lower()} = {figures[name]:.6g}")
+    for name, value in extra.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
