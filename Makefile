@@ -66,3 +66,21 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-plots: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/bitcell.gds doc/bitcell_layout.png
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/read_column.gds doc/read_column_layout.png
+
+# Datasheet curves, each drawn from its own sweep. signoff exits 1 when a row misses its limit,
+# as clock-to-data does at the slow corner, so that status is let through. The plot step still
+# fails on any point that signoff did not record.
+.PHONY: c2d-plot power-plot budget-plot
+
+c2d-plot: all
+	$(SIGNOFF) sim $(CONFIG) access --corner ss --at temp=-40,-15,10,35,60,85 -j 3 --out build/plots/access || test $$? -eq 1
+	$(PYTHON) -m lbmeas.plots c2d build/plots/access doc/c2d_temperature.png
+
+# Run two checkerboards at a time, because each holds about 3.5 GB on a shared machine
+power-plot: all
+	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt --at period_ns=16,10,8,6.667,5 -j 2 --out build/plots/power || test $$? -eq 1
+	$(PYTHON) -m lbmeas.plots power build/plots/power doc/power_frequency.png
+
+budget-plot: all
+	$(SIGNOFF) sim $(CONFIG) bias latch offset --corner tt,ss,ff,sf,fs --samples 30 -j 4 --out build/plots/budget || test $$? -eq 1
+	$(PYTHON) -m lbmeas.plots budget build/plots/budget doc/offset_budget.png
