@@ -14,7 +14,7 @@ from lbmeas.budget import residual_terms, total
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
-MISMATCH_SEEDS = range(1, 17)
+MISMATCH_SEEDS = range(1, 11)
 PERIOD_NS = 8.0
 
 # Order of the model's parameters in model/linebuffer.sv
