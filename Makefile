@@ -5,13 +5,14 @@ SIGNOFF ?= signoff
 CONFIG := signoff/linebuffer.toml
 
 GENERATED := build/spice/array.spice build/spice/ctrl.spice
+MODELS := build/model/access_tb.vvp build/model/linebuffer_tb.vvp build/model/reset_tb.vvp
 
 .PHONY: all update test checkerboard signoff clean layout crossings offset-plot layout-plots
 
 LAYOUTS := build/layout/bitcell.gds build/layout/read_column.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: $(GENERATED) layout
+all: $(GENERATED) layout $(MODELS)
 
 layout: $(LAYOUTS)
 
@@ -33,6 +34,15 @@ build/ctrl/ctrl_synth.v: rtl/ctrl.sv rtl/synth.ys
 build/spice/ctrl.spice: build/ctrl/ctrl_synth.v spice/ctrl_spice.py
 	mkdir -p $(dir $@)
 	$(PYTHON) spice/ctrl_spice.py build/ctrl/ctrl_synth.v > $@
+
+# Model and its testbenches, compiled with every corner figure unset; the benches set them
+build/model/access_tb.vvp: model/access_tb.sv model/linebuffer.sv rtl/ctrl.sv
+	mkdir -p build/model
+	iverilog -g2012 -s access_tb -o $@ $^
+
+build/model/%_tb.vvp: tb/%_tb.sv model/linebuffer.sv rtl/ctrl.sv
+	mkdir -p build/model
+	iverilog -g2012 -s $*_tb -o $@ $^
 
 # Copy rebuilt netlists over the committed ones
 update: $(GENERATED)

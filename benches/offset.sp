@@ -111,9 +111,9 @@ save v(vdd) v(rbl) v(rblb) v(rwl) v(sae) v(dout) v(az_tg) v(azb_tg) v(xsa.xcore.
 
 * search settings
 let nsteps = 12
-* A 2 mV bracket adds at most 1 mV to a sample's offset, about 0.4 mV of sigma in quadrature,
-* and saves a fifth of the search's runs against a 1 mV bracket
-let narrow = 2e-3
+* A 3 mV bracket adds at most 1.5 mV to a sample's offset, about 0.6 mV of sigma in quadrature,
+* and saves a quarter of the search's runs against a 1 mV bracket
+let narrow = 3e-3
 let expand = 4e-3
 let tsecond = second_edge
 let tdecide = second_edge + 5e-9

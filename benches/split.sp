@@ -118,7 +118,8 @@ save v(vdd) v(rbl) v(rblb) v(sae) v(dout)
 
 * search settings
 let nsteps = 8
-let narrow = 2e-3
+* The figure is the bracket's correct end, so a wider bracket can only raise it
+let narrow = 4e-3
 let expand = 4e-3
 let tsecond = second_edge
 let tdecide = second_edge + 5e-9

@@ -303,7 +303,7 @@ def column_deck(timing, shift, flat, calibrate=False):
             measures.append(f'echo "{name}_ns = $&{name}_ns"')
 
     # events and levels of each read
-    for index, (cell, reaching) in enumerate(READS):
+    for index, (cell, reaching) in enumerate(READS if not calibrate else ()):
         base = f"{READ_START_NS + PERIOD_NS * index - 0.5}n"
         node = "sa_n" if cell == "one" else "sa_p"
         sense = "rise" if cell == "one" else "fall"
@@ -331,8 +331,13 @@ def column_deck(timing, shift, flat, calibrate=False):
         ]
         measures += rows
 
-    stop = READ_START_NS + PERIOD_NS * len(READS)
+    # The first run needs only the first edges of each line, the second wordline's in the second read
+    stop = READ_START_NS + PERIOD_NS * (2 if calibrate else len(READS))
     share = 1 - READS[-1][1]
+    returns = "\n".join(
+        f"hsense_{cell}_{side} sensed_{cell}_{side} 0 vsense_{cell}_{side} 1k\n"
+        f"breturn_{cell}_{side} vss {bitline} i = {share} * v(sensed_{cell}_{side}) * v(return) / 1k"
+        for cell in ("one", "zero") for side, bitline in (("t", "rbl"), ("c", "rblb")))
     returned = READ_START_NS + PERIOD_NS * (len(READS) - 2.5)
     cells = "\n".join(f"xcell{index} vss vss vdd vdd rbl rblb vdd vss bitcell" for index in range(14))
     states = "\n".join(f".ic v(xcell{index}.q)={{{index % 2}*vdd}} v(xcell{index}.qb)={{{1 - index % 2}*vdd}}"
@@ -377,11 +382,10 @@ vsense_zero_c rblb zero_c 0
 
 * in the last reads a share of each selected cell's current is returned to its bitline, as the
 * split bench does, so the split keeps the cell's time course
+* The currents are taken as voltages (1 V per mA) first, because a behavioural source of a branch
+* current made the operating point five times slower.
 vreturn return 0 pwl(0 0 {returned:.3f}n 0 {returned + 0.1:.3f}n 1)
-breturn_one_t vss rbl i = {share} * i(vsense_one_t) * v(return)
-breturn_one_c vss rblb i = {share} * i(vsense_one_c) * v(return)
-breturn_zero_t vss rbl i = {share} * i(vsense_zero_t) * v(return)
-breturn_zero_c vss rblb i = {share} * i(vsense_zero_c) * v(return)
+{returns}
 {cells}
 {states}
 
