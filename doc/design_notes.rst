@@ -767,3 +767,109 @@ Every other crossing meets every limit. The load drop that
 gives A1 and T at ff is what leaves the input pair short of headroom here, so
 no resizing of the loads meets both, and the fix is a bias whose current
 follows the load resistance, which is not built.
+
+Collision compare ahead of the registers
+----------------------------------------
+
+ctrl first compared addr_a with addr_b ahead of the collision register. In
+the stock OpenROAD flow at the Liberty slow corner (ss, -40 C, 1.60 V, with a
+5% derate) that path missed its set-up by 1.04 ns: the compare takes about
+1.3 ns after the input buffer, and the pins give 0.3 ns of set-up. The flag is
+now computed from the registered enables and addresses, after the registers,
+so every input goes straight into a register. It becomes valid late in the
+cycle that it covers, and the user samples it at the next edge. The flow then
+gives a worst setup slack of +0.002 ns, on an input into its register, and a
+hold slack of +0.108 ns (``signoff sim signoff/linebuffer.toml flow`` on
+commit 8a131a4).
+
+Outputs of the routed ctrl
+--------------------------
+
+The stock flow builds two levels of clkbuf_8 (about 0.5 ns at the slow
+corner) for ctrl's 26 registers, and the Liberty slow corner gives dfrtp_1
+about 0.9 ns from clock to output, so the routed block's outputs are valid
+about 1.4 ns after its clock port. Neither a one-level tree (CTS_ARGS with a
+single clkbuf_16 and one cluster) nor unbuffered ports brought them under the
+plan's 1.2 ns: the tree builder kept two levels, and without port buffers the
+inputs missed hold. The macro's own netlist does not use the routed block. It
+clocks the synthesized registers from one clkbuf_4 for each group, and the
+timing generator's first stage outlasts the registers' clock-to-output at ss
+by about 0.1 ns on transistors, which the access and checkerboard benches
+judge. The flow's constraints therefore hold ctrl's inputs to the pins' 0.3 ns
+of set-up and 0.35 ns of hold, and its outputs to the first half of the cycle.
+A routed ctrl with a tree in the macro would need the timing generator's first
+stage lengthened by the tree's delay. That is not built.
+
+Column deck of the model bench
+------------------------------
+
+The model bench measures the read column alone, with pre_b, az, azb and sae
+from clkbuf_16 cells and each wordline from a buf_2, placed at the times that
+the timing generator and decoder decks give. A first run measures each
+buffer's own delay, so that the second run's edges land on those times.
+Halving the wordline pulse for a second, smaller split left a pulse of 0.12 to
+0.17 ns that never reached half of vdd at ss, and a buffer supplied at 0.65 or
+0.75 of vdd drove the wordline too slowly to open the cell in the window (0.2
+mV of split). The smaller split now comes from returning three quarters of the
+selected cell's current to its bitline, as the split bench does, so the read
+keeps its timing and the cell's time course.
+
+The buf_2 is not the decoder's own driver. With the weak-driver fault it held
+the wordline above half of vdd for 0.19 ns where the decoder deck gives
+0.28 ns, and the model's split under the fault (60 mV at ss) is therefore
+lower than the macro's would be.
+
+Weak wordline driver fault
+--------------------------
+
+The planted fault halves the wordline drivers' pull-up PMOS in the row
+decoder, which both ports use. At ss, -40 C, the decoder's rise moves from
+0.306 to 0.473 ns, the read wordline's time above half of vdd from 0.475 to
+0.276 ns in the model, and the whole macro's clock-to-data from 3.788 to
+3.892 ns; at 85 C it moves from 3.693 to 3.723 ns. The model follows it to
+3.887 ns. The figures with the fault come from ``signoff sim
+signoff/linebuffer.toml model access --corner ss`` on a clone of commit
+2f46fac with the patch applied, those without it from the same benches on
+that commit. A quarter-width
+driver (0.42 um) kept the wordline below half of vdd for the whole pulse at
+ss (its 50% rise took 1.01 ns against a 0.48 ns enable), so the read was lost
+rather than slowed; the half-width driver is the one planted. clock_to_data
+already fails without the fault (3.80 ns), so signoff cannot count the fault
+as caught, and it stands in the pending list until that row is met.
+
+Operating point of the model's column deck
+------------------------------------------
+
+The column deck's first versions returned a share of the cell current with
+behavioural current sources that read the 0 V sense sources' branch currents.
+Its operating point then took about 32 s of a 35 s run at ss (ngspice's matrix
+load time), where the transient took 2.4 s. Sensing the same currents as
+voltages through current-controlled voltage sources (1 V per mA) first gives
+the same figures, to the printed digit, with an operating point of about 3 s.
+
+CPU time of CI
+--------------
+
+With the model, logic and flow benches and two more planted faults, the whole
+of ``.ci/run`` took 206 CPU-minutes on commit d6644b8 (user and system time
+of the script and its children), while other simulations shared the machine,
+and 203 on commit 71f634a with the offset search at a 2 mV bracket, against a
+budget of 200. The same six checkerboard runs took 62.1 minutes in the CI run of
+commit 0f3ed10 and 68.0 and 73.7 minutes in these two, so a run's time moves
+with the machine by a tenth or more. Four changes
+brought it under the budget:
+
+- The offset search stops at a 3 mV bracket instead of 1 mV. At ff the sigma
+  of the 30 samples is 3.489 mV with 1 mV, 3.523 mV with 2 mV and 3.512 mV with
+  3 mV, and the mean -1.685, -1.699 and -1.687 mV (``signoff sim
+  signoff/linebuffer.toml offset --corner ff --samples 30``).
+- The split search stops at a 4 mV bracket instead of 2 mV. Its figure is the
+  bracket's correct end, so it can only rise: the worst of the 30 samples went
+  from 5.87 to 6.83 mV at tt.
+- The model bench's column deck senses the cell currents as voltages (above),
+  and its first run stops after two reads.
+- The model bench draws ten mismatch seeds for its offset terms instead of
+  sixteen.
+
+CI on commit eb471b3 then took 190 CPU-minutes (190.4 in the benches' own
+runs) and 46 minutes on 8 cores.

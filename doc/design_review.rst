@@ -3,9 +3,9 @@ Design review
 
 The plan of the macro was reviewed before design work began, by reviewers who
 had no part in it. Each row gives the failing case that was shown, its severity,
-the fix taken into the plan, and the test or run that covers it. The rows marked
-*later* name a test that is not built yet; those items stand in
-``signoff/pending``.
+the fix taken into the plan, and the test or run that covers it. Where a row
+names a row or bench without a run, it is covered by that row in the whole CI
+run of commit eb471b3, whose figures the datasheet gives.
 
 Findings on the plan
 --------------------
@@ -82,7 +82,11 @@ Findings on the plan
      - Reset left registers and dout_b unknown.
      - minor
      - rst_n clears every register and every output latch.
-     - The checkerboard checks dout_b during reset. logic_reset: *later*.
+     - The checkerboard checks dout_b during reset. The reset test (row
+       logic_reset) starts every register and input of the model at x and
+       counts 0 of 17 output bits unknown one cycle after rst_n is released,
+       and the reset bench (row reset_during_write) holds dout_b at 0 at
+       every corner.
    * - 9
      - The offset budget left out the auxiliary pair's own offset.
      - minor

@@ -39,12 +39,12 @@ which holds the correction for the column's own offset.
 
 The figures of the rows and of the access events below come from one whole
 `signoff run signoff/linebuffer.toml`, made by `.ci/run` on a clean clone of
-commit 5558258, whose verdict was SIGNOFF OPEN (the bitcell and the read
-column each ended in SIGNOFF PASS); the same figures came from `signoff sim`
-runs of each changed bench on commit 40d083e, whose circuit is the same. The
-split comparison, the offset picture and the crossings name their own runs.
-Offset and split figures are taken over 30 mismatch samples with signoff's
-fixed seeds.
+commit eb471b3, whose verdict was SIGNOFF OPEN (the bitcell and the read
+column each ended in SIGNOFF PASS). Offset and split figures are taken over 30
+mismatch samples with signoff's fixed seeds. The datasheet
+(`doc/datasheet.rst`) gives the same rows with their margins, the power at
+every corner, the model's terms, the offset budget, the crossings and what is
+not checked.
 
 The bitcell and the read column are drawn, and signoff simulates their
 extraction (capacitance only) wherever a deck holds them. The run's netlists
@@ -58,6 +58,9 @@ show which benches hold which:
 | loop, bias | | sense amplifier and sense bias, with the same wire loads |
 | snm | bitcell | |
 | decoder | | decoder |
+| model | bitcell, read column (in the column deck and the whole-macro run) | every other block, each in its own deck |
+| logic | the same block decks at tt, then the model in Icarus | |
+| flow | | ctrl through the stock OpenROAD flow |
 
 signoff labels every row "on the schematic" because some cells of each deck
 have no layout. The Source column says whether the drawn cells' extraction was
@@ -68,59 +71,75 @@ in the run.
 | function_typical: checkerboard errors | 0 bits | 0 | tt | extraction | met |
 | checkerboard: errors at every corner | 0 bits | 0 | tt, ss, ff, sf, fs | extraction | met |
 | idle_floating: floating nodes | 0 | 0 | tt, ss, ff, sf, fs | extraction | met |
-| clock_to_data | at most 3.5 ns | 3.80 / 3.74 ns | ss, 1.62 V, -40 / 85 C | extraction | missed |
-| offset_sigma (30 samples) | at most 5 mV | 2.85 / 2.22 / 3.49 / 3.38 / 2.29 mV | tt / ss / ff / sf / fs | schematic sense amplifier | met |
-| min_split (30 samples) | at most 50 mV | 5.87 mV worst sample | tt | extraction | met |
+| clock_to_data | at most 3.5 ns | 3.79 / 3.69 ns | ss, 1.62 V, -40 / 85 C | extraction | missed |
+| offset_sigma (30 samples) | at most 5 mV | 2.94 / 2.12 / 3.51 / 3.40 / 2.30 mV | tt / ss / ff / sf / fs | schematic sense amplifier | met |
+| min_split (30 samples) | at most 50 mV | 6.83 mV worst sample | tt | extraction | met |
 | loop_phase_margin | at least 45 deg | 85.7 deg lowest | ss (tt 92.3, ff 97.2, sf 93.9, fs 89.1) | schematic | met |
 | read_snm | at least 120 mV | 348.5 mV | ff, 1.62 V, 85 C | extraction | met |
-| power | at most 2.8 mW | 2.797 mW | tt | extraction | met |
+| power | at most 2.8 mW | 2.7992 mW | tt | extraction | met |
+| model_agreement | at most 15% | 1.34 / 1.32 / 1.64 / 2.10 / 0.57% | tt / ss / ff / sf / fs | model against extraction | met |
+| logic_bench | 0 failures | 0 of 9,884 checks | tt figures | model in Icarus | met |
+| logic_reset | 0 bits | 0 of 17 | tt figures | model in Icarus | met |
+| logic_setup_slack | at least 0 ns | +0.0016 ns | Liberty slow and fast, 5% derate | stock OpenROAD flow | met |
+| logic_hold_slack | at least 0 ns | +0.108 ns | Liberty slow and fast, 5% derate | stock OpenROAD flow | met |
+| logic_route_violations | 0 | 0 | | stock OpenROAD flow | met |
 | checkerboard_200mhz (stretch) | 0 bits | 0 | tt, 5 ns period | extraction | met |
-| offset_sigma_2mv (stretch) | at most 2 mV | 3.49 mV worst | ff | schematic sense amplifier | missed |
-| preamp_gain (own) | at least 4 | 4.41 lowest | sf (tt 5.17, ss 6.19, ff 4.42, fs 5.91) | schematic | met |
-| loop_gain (own) | at least 3 | 3.07 lowest | sf (tt 3.54, ss 4.00, ff 3.10, fs 3.83) | schematic | met |
-| input_headroom (own) | at least 50 mV | 116 mV lowest | sf | schematic | met |
-| autozero_settling (own) | at most 1.5 ns | 1.32 ns worst | sf | schematic | met |
+| offset_sigma_2mv (stretch) | at most 2 mV | 3.51 mV worst | ff | schematic sense amplifier | missed |
+| preamp_gain (own) | at least 4 | 5.18, 6.19, 4.42, 4.41, 5.92 | tt, ss, ff, sf, fs | schematic | met |
+| loop_gain (own) | at least 3 | 3.55, 4.00, 3.10, 3.07, 3.84 | tt, ss, ff, sf, fs | schematic | met |
+| input_headroom (own) | at least 50 mV | 199, 205, 218, 116, 267 mV | tt, ss, ff, sf, fs | schematic | met |
+| autozero_settling (own) | at most 1.5 ns | 1.15, 1.04, 1.18, 1.32, 0.94 ns | tt, ss, ff, sf, fs | schematic | met |
 | decoder_errors (own) | 0 | 0 | every corner | schematic | met |
 | powerup_errors (own) | 0 bits | 0 | tt | extraction | met |
-| split_at_sae (own) | at least 100 mV | 607 mV lowest | ss (fs 653, sf 884, tt 956, ff 1234) | extraction | met |
+| split_at_sae (own) | at least 100 mV | 945, 593, 1231, 882, 663 mV | tt, ss, ff, sf, fs | extraction | met |
 | reset_during_write (own) | 0 bits | 0 | every corner | extraction | met |
-| gain_at_sae (own, mean of 30 samples) | at least 3 | 3.95 at tt; 3.18 ff, 3.33 sf, 5.05 fs, 5.26 ss | every corner | schematic sense amplifier | met |
-| offset_mean (own, 30 samples) | -3 to 3 mV | -1.16 mV at tt; -1.69 (ff) to -0.49 (ss) mV elsewhere | every corner | schematic sense amplifier | met |
-| azb_before_az (own) | at least 0 ns | 0.077 ns lowest | ff | schematic | met |
-| write_after_sense (own) | at least 0.1 ns | 0.39 ns | ss, 85 C (0.40 at -40 C) | extraction | met |
+| gain_at_sae (own, mean of 30 samples) | at least 3 | 3.95, 5.26, 3.18, 3.33, 5.05 | tt, ss, ff, sf, fs | schematic sense amplifier | met |
+| offset_mean (own, 30 samples) | -3 to 3 mV | -1.20, -0.48, -1.69, -1.20, -0.54 mV | tt, ss, ff, sf, fs | schematic sense amplifier | met |
+| azb_before_az (own) | at least 0 ns | 0.091, 0.130, 0.077, 0.108, 0.106 ns lowest | tt, ss, ff, sf, fs | schematic | met |
+| write_after_sense (own) | at least 0.1 ns | 0.40 / 0.39 ns | ss, -40 / 85 C | extraction | met |
 
-The rows model_agreement, logic_bench, logic_reset,
-logic_setup_slack, logic_hold_slack and logic_route_violations have no bench
-yet.
+The planted faults are caught where they can be: the auto-zero switch on the
+opposite gate fails loop_phase_margin, and the collision flag that ignores the
+enables makes the logic bench count 364 failures. The weak
+wordline driver moves clock-to-data at ss from 3.79 to 3.89 ns, but
+clock_to_data fails without it too, so it stands in `signoff/pending`.
 
 The access bench gives the time of each event from the rising edge at the clk
 pin, at ss and 1.62 V, on the extracted cells (same run):
 
 | Event | -40 C (ns) | 85 C (ns) |
 |---|---|---|
-| Registered enables | 0.73 | 0.68 |
-| pre_b rises, az falls | 1.30, 1.37 | 1.25, 1.33 |
-| rwl at 10% | 1.84 | 1.73 |
-| rwl at 50% | 1.99 | 1.86 |
-| rwl falls | 2.47 | 2.45 |
-| sae rises | 3.06 | 2.96 |
-| dout_b at 50% (worst bit) | 3.80 | 3.74 |
-| pre_b falls, sae falls, az rises | 3.78, 3.80, 4.13 | 3.84, 3.86, 4.18 |
-| wde rises | 4.20 | 4.24 |
-| wwl pulse | 4.15 to 5.90 | 4.15 to 6.18 |
-| wde falls | 6.08 | 6.33 |
+| Registered enables | 0.74 | 0.70 |
+| pre_b rises, az falls | 1.30, 1.37 | 1.24, 1.32 |
+| rwl at 10% | 1.85 | 1.71 |
+| rwl at 50% | 2.00 | 1.85 |
+| rwl falls | 2.50 | 2.45 |
+| sae rises | 3.10 | 2.96 |
+| dout_b at 50% (worst bit) | 3.79 | 3.69 |
+| pre_b falls, sae falls, az rises | 3.82, 3.84, 4.17 | 3.84, 3.86, 4.18 |
+| wde rises | 4.24 | 4.25 |
+| wwl pulse | 4.18 to 5.90 | 4.13 to 6.19 |
+| wde falls | 6.08 | 6.35 |
 
-sae now fires after the read wordline has fallen, behind a hold whose RC
-tracks the preamplifier's own, so that the preamplifier settles on a held
-split before the latch decides. That gives a gain at sae of 3.2 to 5.3 where
-the first cut had 0.6 to 1.3, and it costs clock-to-data at ss. The write
+sae fires after the read wordline has fallen, behind a hold whose RC tracks
+the preamplifier's own, so that the preamplifier settles on a held split
+before the latch decides. That gives a gain at sae of 3.2 to 5.3 where the
+first cut had 0.6 to 1.3, and it costs clock-to-data at ss. The write
 wordline still rises 0.05 to 0.10 ns before wde at ss.
 
-Checkerboard power at the other corners is 2.24 mW at ss, 3.50 mW at ff,
-2.28 mW at sf and 2.31 mW at fs, and 3.70 mW at tt with a 5 ns period. The
-power row is met with 3 uW to spare, after the latch's cross-coupled pairs, its
-tail and the precharge devices were halved; the design notes give the measured
-power budget and the attempts.
+Checkerboard power at the other corners is 2.2352 mW at ss, 3.4989 mW
+at ff, 2.27599 mW at sf and 2.31323 mW at fs, and 3.7012 mW at tt
+with a 5 ns period. The power row is met with 0.8 uW to spare; the
+design notes give the measured power budget and the attempts.
+
+![Clock-to-data against temperature at ss](doc/c2d_temperature.png)
+![Power against frequency at tt](doc/power_frequency.png)
+![Offset sigma against its budget](doc/offset_budget.png)
+
+The three pictures come from the sweeps of `make c2d-plot` (commit 6a3465c),
+`make power-plot` (on the circuit of commit d6644b8) and `make budget-plot`
+(on the sense amplifier of commit 0f3ed10, with the offset search's earlier
+1 mV bracket); their captions in the datasheet give every point.
 
 The split bench (one nominal read on the extracted column, with 16 extracted
 cells on its bitlines and the row's other 15 on its wordline) agrees with the
@@ -193,7 +212,7 @@ power, and each design failure met.
 | ren_b | input | 1 | Port B read enable |
 | addr_b | input | 4 | Port B row address |
 | dout_b | output | 16 | Port B read data. Changes only after a read has been sensed and holds until the next read. |
-| collision | output | 1 | High for the cycle after an edge that sampled both enables high with equal addresses |
+| collision | output | 1 | High for the cycle after an edge that sampled both enables high with equal addresses. It is computed from the registered enables and addresses, so sample it at the next rising edge. |
 | ibias | input | 1 | Sense bias current, 10 µA sunk by the macro from a source on vdd |
 | vdd, vss | supply | | 1.62 to 1.98 V |
 
@@ -204,9 +223,10 @@ cycle, the read returns the old word and collision is raised.
 
 ## Running it
 
-You need ngspice, Yosys, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3
-with the packages in `requirements.txt`, and `signoff`, the project's sign-off
-tool.
+You need ngspice, Yosys, Magic, Icarus Verilog, OpenROAD with the
+OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`,
+Python 3 with the packages in `requirements.txt`, and `signoff`, the project's
+sign-off tool.
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has every failure on the pending list and is not signed off.
 
@@ -223,39 +243,56 @@ Run the measurement tests, as CI does:
 drawn cells, with `make all`), runs the tests, runs `signoff run` on each
 configuration in `signoff/` and prints `signoff/pending`.
 
+The model, logic and flow benches are commands that signoff runs like any
+other bench: `python3 -m lbmeas.model_bench` (block decks, the model in
+Icarus and a short run of the whole macro), `bash tb/run.sh` (the logic bench
+and reset test) and `bash flow/ctrl.sh` (ctrl through the stock OpenROAD flow
+in `$FLOW_HOME`). Run one of them at one corner with, for example, `signoff
+sim signoff/linebuffer.toml model --corner ss`.
+
 Outside CI, `make crossings` runs the sense amplifier's benches at the corner
-crossings, `make offset-plot` redraws the offset picture and `make
-layout-plots` the pictures of the drawn cells (with `$PYTHON_EXE`, a Python
-that has the klayout module).
+crossings, `make offset-plot` redraws the offset picture, `make c2d-plot`,
+`make power-plot` and `make budget-plot` run the datasheet's sweeps and draw
+their curves, and `make layout-plots` draws the pictures of the drawn cells
+(with `$PYTHON_EXE`, a Python that has the klayout module).
 
 ## CPU time
 
-The whole of `.ci/run` on a clean clone of commit 5558258 took 39 minutes on
-8 cores, with five runs in parallel because of memory (below), and about 172
-CPU-minutes of simulation. Each figure is one core's time, from the start to
-the end of every single-threaded run, as `.ci/run` prints it after each
-configuration (`python3 -m lbmeas.runtimes`):
+The whole of `.ci/run` on a clean clone of commit eb471b3 took 46 minutes on
+8 cores, with five runs in parallel because of memory (below), and 190
+CPU-minutes of user and system time for the script and everything it
+started, which `.ci/run` prints at its end (`times`). The table gives each
+bench's time, one core's time from the start to the end of every
+single-threaded run, as `.ci/run` prints it after each configuration and for
+each planted fault (`python3 -m lbmeas.runtimes`). The flow runs on one core
+for the same reason.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| linebuffer | offset | 150 | 75.9 |
-| linebuffer | checkerboard | 6 | 66.1 |
-| linebuffer | split | 30 | 14.1 |
-| linebuffer | reset | 5 | 9.8 |
-| linebuffer | access | 2 | 3.4 |
-| linebuffer | powerup | 1 | 1.5 |
+| linebuffer | checkerboard | 6 | 76.2 |
+| linebuffer | offset | 150 | 59.4 |
+| linebuffer | model | 5 | 15.6 |
+| linebuffer | reset | 5 | 11.8 |
+| linebuffer | split | 30 | 11.8 |
+| fault weak_wordline_driver | access | 2 | 5.2 |
+| linebuffer | access | 2 | 3.3 |
+| linebuffer | flow | 1 | 2.0 |
+| linebuffer | powerup | 1 | 1.9 |
+| linebuffer | logic | 1 | 1.0 |
+| fault collision_enables | logic | 1 | 1.0 |
 | linebuffer | decoder | 5 | 0.6 |
+| fault autozero_switch | loop | 5 | 0.2 |
+| read_column | read_column_decision | 5 | 0.2 |
 | linebuffer | bias | 5 | 0.1 |
 | linebuffer | loop | 5 | 0.1 |
+| bitcell | read | 5 | 0.0 |
 | linebuffer | snm | 1 | 0.0 |
-| read_column | read_column_decision | 5 | 0.2 |
-| bitcell | read | 5 | 0.1 |
-| Total | | 220 | 171.9 |
+| Total | | 235 | 190.4 |
 
-The offset and split runs take longer than on commit 584fea6 (30 s against
-23 s for each offset sample) because the row's other 15 drawn cells now sit on
-their wordline. DRC, LVS and extraction of the two cells take under a
-minute.
+The same six checkerboard runs took between 62 and 74 CPU-minutes in three CI
+runs of the same circuit, so a run's time moves with the machine by a tenth or
+more; the design notes give the changes that brought CI under its 200
+CPU-minutes. DRC, LVS and extraction of the two cells take under a minute.
 
 A run of the whole macro holds about 3.5 GB of memory, so `.ci/run` starts
 one parallel run for each 4 GB that is free.
@@ -267,9 +304,12 @@ one parallel run for each 4 GB that is free.
 | spice/ | One hand-written subcircuit for each block. `array.spice` is written by `gen_array.py`, `ctrl.spice` by `ctrl_spice.py` from the Yosys netlist. |
 | layout/ | Magic Tcl scripts that draw the bitcell and the read column from the kit's device generators, and `plot.py`, which draws a PNG of a built GDS |
 | rtl/ | Control logic in SystemVerilog and its Yosys script |
+| model/ | Real-number SystemVerilog model of both ports, and the testbench that times its access |
+| tb/ | Logic testbench and reset test around the model, and the script that runs them |
+| flow/ | Stock OpenROAD flow of ctrl: script, configuration, constraints and post-CTS hook |
 | benches/ | ngspice decks, one for each bench, and two files that several decks include: `row_wordline.inc`, the wordline's other 15 cells (split, offset), and `sense_amp_wires.inc`, the sense amplifier's wire loads (offset, bias, latch) |
-| lbmeas/ | Measurements that a deck cannot make (noise margins, idle probes, loop gain, checkerboard errors, the offset budget and plot), with tests in tests/ |
+| lbmeas/ | Measurements that a deck cannot make (noise margins, idle probes, loop gain, checkerboard errors, the offset budget and plot), the model bench and its block decks, and the datasheet's curves, with tests in tests/ |
 | signoff/ | Configurations of the macro and of the two drawn cells, locked limits and the pending list |
 | crossings/ | Configuration of the sense amplifier's corner crossings, run by `make crossings` outside CI |
 | tests/faults/ | Deliberate test bugs that signoff applies to a copy, each of which a check must catch |
-| doc/ | Design review table, design notes and the datasheet's pictures |
+| doc/ | Datasheet, design review table, design notes and the datasheet's pictures |
