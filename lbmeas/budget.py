@@ -15,12 +15,8 @@ class BudgetError(ValueError):
     """A run folder or a figure that the budget needs is missing or garbled."""
 
 
-def read_figures(log):
-    """The figures that one ngspice run printed as 'name = number'."""
-    try:
-        text = Path(log).read_text()
-    except OSError as error:
-        raise BudgetError(f"cannot read {log}: {error}") from error
+def parse_figures(text, source):
+    """The figures that a run printed as 'name = number', from its output text."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
@@ -29,8 +25,17 @@ def read_figures(log):
         try:
             figures[match.group(1)] = float(match.group(2))
         except ValueError as error:
-            raise BudgetError(f"{log}: '{line.strip()}' is not a number") from error
+            raise BudgetError(f"{source}: '{line.strip()}' is not a number") from error
     return figures
+
+
+def read_figures(log):
+    """The figures that one ngspice run printed as 'name = number'."""
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise BudgetError(f"cannot read {log}: {error}") from error
+    return parse_figures(text, log)
 
 
 def sample_figures(folder, corner, name):

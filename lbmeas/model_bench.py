@@ -5,7 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lbmeas.model_blocks import PARAMETERS, ROOT, ModelError, bench_body, characterize, run_deck, say, write_figures
+from lbmeas.model_blocks import (PARAMETERS, ROOT, ModelError, bench_body, characterize, print_figures, read_figures,
+                                  run_deck, say, write_figures)
 
 MACRO_EVENTS = ("clock_to_data_ns", "t_reg_ns", "t_pre_rise_ns", "t_az_fall_ns", "t_rwl_ns", "t_rwl_fall_ns",
                 "t_sae_ns", "t_dout_ns")
@@ -28,15 +29,8 @@ def run_model(folder, figures, top="access_tb"):
     (folder / "model_access.log").write_text(done.stdout + done.stderr)
     if done.returncode or "FATAL" in done.stdout + done.stderr:
         raise ModelError(f"the model run failed: {(done.stdout + done.stderr).strip()[-300:]}")
-    terms = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name in MODEL_TERMS:
-            terms[name] = float(value)
-    missing = [name for name in MODEL_TERMS if name not in terms]
-    if missing:
-        raise ModelError(f"the model run printed no {', '.join(missing)}")
-    return terms
+    figures = read_figures(done.stdout, MODEL_TERMS, "the model run")
+    return {name: figures[name] for name in MODEL_TERMS}
 
 
 def main():
@@ -52,10 +46,7 @@ def main():
         return 1
 
     # Each block term, then the model's composed events beside the macro's own
-    for name in PARAMETERS:
-        print(f"{name.lower()} = {figures[name]:.6g}")
-    for name, value in extra.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures, extra)
     for name, value in model.items():
         print(f"{name} = {value:.6g}")
     for name, value in macro.items():

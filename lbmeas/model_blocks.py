@@ -10,10 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lbmeas.budget import residual_terms, total
+from lbmeas.budget import BudgetError, parse_figures, residual_terms, total
 
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 MISMATCH_SEEDS = range(1, 11)
 PERIOD_NS = 8.0
 
@@ -37,14 +36,10 @@ def say(text):
 # ngspice runs
 
 def read_figures(text, names, deck):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ModelError(f"{deck}: '{line.strip()}' is not a number") from None
+    try:
+        figures = parse_figures(text, deck)
+    except BudgetError as error:
+        raise ModelError(str(error)) from None
     missing = [name for name in names if name not in figures]
     if missing:
         raise ModelError(f"{deck} printed no {', '.join(missing)}")
@@ -481,24 +476,26 @@ def wordline_gain(a1, tau_ns, on_ns, hold_ns):
     return a1 * (1 - (1 - ramp) * math.exp(-hold_ns / tau_ns))
 
 
-def offset_sigma(folder, header, on_ns, hold_ns, temperature):
-    nominal = run_deck(folder, "bias", bench_body("bias"), ("a1", "loop_gain", "tau_ns"), header)
+def offset_sigma(folder, header, on_ns, hold_ns):
+    bias, latch = bench_body("bias"), bench_body("latch")
+    nominal = run_deck(folder, "bias", bias, ("a1", "loop_gain", "tau_ns"), header)
     positive(nominal, "bias", "a1", "tau_ns")
-    vos1, injection, latch = [], [], []
+    vos1, injection, latch_offset = [], [], []
     for seed in MISMATCH_SEEDS:
         seeded = mismatch_header(header, seed, folder)
-        figures = run_deck(folder, f"bias_seed{seed}", bench_body("bias"), ("vos1_mv", "injection_mv"), seeded)
+        figures = run_deck(folder, f"bias_seed{seed}", bias, ("vos1_mv", "injection_mv"), seeded)
         vos1.append(figures["vos1_mv"])
         injection.append(figures["injection_mv"])
-        figures = run_deck(folder, f"latch_seed{seed}", bench_body("latch"), ("latch_offset_mv",), seeded)
-        latch.append(figures["latch_offset_mv"])
+        figures = run_deck(folder, f"latch_seed{seed}", latch, ("latch_offset_mv",), seeded)
+        latch_offset.append(figures["latch_offset_mv"])
+    sigmas = {name: float(np.std(values, ddof=1))
+              for name, values in (("vos1", vos1), ("latch", latch_offset), ("injection", injection))}
     gain = wordline_gain(nominal["a1"], nominal["tau_ns"], on_ns, hold_ns)
-    terms = residual_terms(nominal["a1"], gain, nominal["loop_gain"], float(np.std(vos1, ddof=1)),
-                           float(np.std(latch, ddof=1)), float(np.std(injection, ddof=1)))
+    terms = residual_terms(nominal["a1"], gain, nominal["loop_gain"], sigmas["vos1"], sigmas["latch"],
+                           sigmas["injection"])
     details = {
         "a1": nominal["a1"], "loop_gain": nominal["loop_gain"], "preamp_tau_ns": nominal["tau_ns"],
-        "gain_at_sae": gain, "vos1_sigma_mv": float(np.std(vos1, ddof=1)),
-        "latch_sigma_mv": float(np.std(latch, ddof=1)), "injection_sigma_mv": float(np.std(injection, ddof=1)),
+        "gain_at_sae": gain, **{f"{name}_sigma_mv": value for name, value in sigmas.items()},
         **{f"{name}_term_mv": value for name, value in terms.items()},
     }
     return total(terms), details
@@ -565,7 +562,7 @@ def characterize(folder):
 
     on = events["wordline_fall"] - events["wordline_rise"]
     hold = events["sense_enable"] - events["wordline_fall"]
-    sigma, details = offset_sigma(folder, header, on, hold, float(os.environ.get("SIGNOFF_TEMP", 27)))
+    sigma, details = offset_sigma(folder, header, on, hold)
     figures["OFFSET_SIGMA_MV"] = sigma
     extra.update(details)
 
@@ -579,6 +576,14 @@ def write_figures(figures, path):
     Path(path).write_text("".join(f"{name} = {figures[name]:.6g}\n" for name in PARAMETERS))
 
 
+def print_figures(figures, extra):
+    """The model's parameters, then the other block figures, as 'name = value' lines."""
+    for name in PARAMETERS:
+        print(f"{name.lower()} = {figures[name]:.6g}")
+    for name, value in extra.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m lbmeas.model_blocks")
     parser.add_argument("action", choices=["characterize"])
@@ -590,10 +595,7 @@ def main(arguments=None):
         say(f"failed: {error}")
         return 1
     write_figures(figures, Path(options.dir) / "model_figures.txt")
-    for name in PARAMETERS:
-        print(f"{name.lower()} = {figures[name]:.6g}")
-    for name, value in extra.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures, extra)
     return 0
 
 
