@@ -115,6 +115,10 @@ xflop15 clk dout_b15 vss vss vdd_bench vdd_bench q15 sky130_fd_sc_hd__dfxtp_1
 .control
 save v(clk) v(half) v(tenth) v(period) v(xdut.re) v(xdut.az) v(xdut.pre_b) v(xdut.sae) v(xdut.wde)
 + v(xdut.rwl0) v(xdut.rwl1) v(xdut.wwl3) v(xdut.wwl4)
++ v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7)
++ v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15)
++ v(xdut.rblb0) v(xdut.rblb1) v(xdut.rblb2) v(xdut.rblb3) v(xdut.rblb4) v(xdut.rblb5) v(xdut.rblb6) v(xdut.rblb7)
++ v(xdut.rblb8) v(xdut.rblb9) v(xdut.rblb10) v(xdut.rblb11) v(xdut.rblb12) v(xdut.rblb13) v(xdut.rblb14) v(xdut.rblb15)
 + v(dout_b0) v(dout_b1) v(dout_b2) v(dout_b3) v(dout_b4) v(dout_b5) v(dout_b6) v(dout_b7)
 + v(dout_b8) v(dout_b9) v(dout_b10) v(dout_b11) v(dout_b12) v(dout_b13) v(dout_b14) v(dout_b15)
 run
@@ -132,6 +136,7 @@ let t_rwl10 = 0
 let t_sae = 0
 let az_margin = 1
 let pre_margin = 1
+let split = 10
 foreach edge 3 4
   let from = ($edge + 0.75)*tp
   if $edge = 3
@@ -155,7 +160,12 @@ foreach edge 3 4
   let az_margin = az_margin + (margin - az_margin)*(margin lt az_margin)
   let margin = rwl10 - pre
   let pre_margin = pre_margin + (margin - pre_margin)*(margin lt pre_margin)
+  meas tran t_sense when v(xdut.sae)=$&h td=$&from rise=1
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran vt find v(xdut.rbl$bit) at=$&t_sense
+    meas tran vc find v(xdut.rblb$bit) at=$&t_sense
+    let bit_split = abs(vt - vc)
+    let split = split + (bit_split - split)*(bit_split lt split)
     meas tran dout trig v(clk) val=$&h td=$&from rise=1 targ v(dout_b$bit) val=$&h td=$&from $sense=1
     let c2d = c2d + (dout - c2d)*(dout gt c2d)
   end
@@ -214,6 +224,17 @@ let v1 = wde_fall*ns
 echo "t_wde_fall_ns = $&v1"
 let v1 = (wde_rise - sae_fall)*ns
 echo "write_after_sense_ns = $&v1"
+* clock-to-data budget terms, from the latest of each event over both reads
+let v1 = reg*ns
+echo "term_clock_to_register_ns = $&v1"
+let v1 = (t_rwl - reg)*ns
+echo "term_register_to_rwl_ns = $&v1"
+let v1 = (t_sae - t_rwl)*ns
+echo "term_rwl_to_sae_ns = $&v1"
+let v1 = (c2d - t_sae)*ns
+echo "term_sae_to_dout_ns = $&v1"
+let v1 = split*1000
+echo "split_at_sae_mv = $&v1"
 let v1 = az_margin*ns
 echo "az_margin_ns = $&v1"
 let v1 = pre_margin*ns
