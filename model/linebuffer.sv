@@ -56,27 +56,37 @@ module linebuffer #(
     localparam real RESOLUTION_NS    = SPLIT_MV > 0 ? RESOLVE_NS + RESOLVE_TAU_NS * $ln(REFERENCE_SPLIT_MV / SPLIT_MV) : RESOLVE_NS;
     localparam real ACCESS_NS        = SENSE_NS + RESOLUTION_NS + OUTPUT_NS;
 
-    // Input registers and collision flag, as drawn
-    logic        we, re;
-    logic [3:0]  a_q, b_q;
+    // Port A registers and collision flag, as synthesised
+    logic [3:0]  a_q;
     logic [15:0] d_q;
 
     ctrl registers (
-        .clk_addr (clk),
-        .clk_ctrl (clk),
+        .clk      (clk),
         .rst_n    (rst_n),
         .wen_a    (wen_a),
         .addr_a   (addr_a),
         .din_a    (din_a),
         .ren_b    (ren_b),
         .addr_b   (addr_b),
-        .we       (we),
-        .re       (re),
         .a_q      (a_q),
         .d_q      (d_q),
-        .b_q      (b_q),
         .collision(collision)
     );
+
+    // Enables and port B address, as access_register holds them
+    logic        we, re;
+    logic [3:0]  b_q;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            we  <= 1'b0;
+            re  <= 1'b0;
+            b_q <= '0;
+        end else begin
+            we  <= wen_a;
+            re  <= ren_b;
+            b_q <= addr_b;
+        end
 
     logic [15:0] memory [16];
     int unsigned reset_count = 0;

@@ -5,15 +5,13 @@ import os
 import re
 import sys
 
-PORTS = (["clk_addr", "clk_ctrl", "rst_n", "wen_a"]
+PORTS = (["clk", "rst_n", "wen_a"]
          + [f"addr_a{bit}" for bit in range(4)]
          + [f"din_a{bit}" for bit in range(16)]
          + ["ren_b"]
          + [f"addr_b{bit}" for bit in range(4)]
-         + ["we", "re"]
          + [f"a_q{bit}" for bit in range(4)]
          + [f"d_q{bit}" for bit in range(16)]
-         + [f"b_q{bit}" for bit in range(4)]
          + ["collision"])
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
