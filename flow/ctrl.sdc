@@ -1,45 +1,48 @@
 # ctrl timing constraints
 
 set period 8.0
-set address_inputs [get_ports {addr_a[*] addr_b[*]}]
-set control_inputs [get_ports {rst_n wen_a ren_b din_a[*]}]
-set address_outputs [get_ports {a_q[*] b_q[*]}]
-set control_outputs [get_ports {we re d_q[*]}]
+
+# Time from the rising edge at clk to the first rise of wwl_en or wde at the slow corner.
+# Provisional: 2.4 ns stands in until the access bench of the rebuilt access gives its figure.
+set write_gate_ns 2.4
+
+# Keep a_q and d_q settled 0.6 ns ahead of those gates. The decoder bench checks every address
+# with the address leading en by 0.6 ns, and the write driver's data path is shorter.
+set write_margin_ns 0.6
+
+# Set-up of the user's sky130_fd_sc_hd__dfxtp_1 in the kit's ss_n40C_1v60 Liberty: 0.48 ns for a
+# falling D at the flag's own 0.24 ns slew and a sharp clock, rounded up
+set user_setup_ns 0.5
+
+set inputs [get_ports {rst_n wen_a ren_b addr_a[*] addr_b[*] din_a[*]}]
+set write_outputs [get_ports {a_q[*] d_q[*]}]
 
 # Clocks
-create_clock -name clk_addr -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports clk_addr]
-create_clock -name clk_ctrl -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports clk_ctrl]
+create_clock -name clk -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports clk]
 
 # Propagate the tree once it is built
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
 
-# Drive the clocks as the macro's clkbuf_4 cells do
-set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports {clk_addr clk_ctrl}]
+# Drive the clock as the macro's clock buffer does
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 
 # Drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
 
 # Input budgets
-set_input_delay -max 7.7 -clock clk_addr $address_inputs
-set_input_delay -min 0.35 -clock clk_addr $address_inputs
-set_input_delay -max 7.7 -clock clk_ctrl $control_inputs
-set_input_delay -min 0.35 -clock clk_ctrl $control_inputs
+set_input_delay -max [expr {$period - 0.3}] -clock clk $inputs
+set_input_delay -min 0.35 -clock clk $inputs
 
-# Output budgets
-# The outputs are held to the first half of the cycle. The macro's own netlist clocks these
-# registers from one clkbuf_4 with no tree, and the enables' lead on the timing generator's
-# gate is judged on that netlist by the access and checkerboard benches, not here.
-set_output_delay -max 4.0 -clock clk_addr $address_outputs
-set_output_delay -min 0 -clock clk_addr $address_outputs
-set_output_delay -max 4.0 -clock clk_ctrl $control_outputs
-set_output_delay -min 0 -clock clk_ctrl $control_outputs
+# Port A outputs, due before the write chain's gates can rise
+set_output_delay -max [expr {$period - ($write_gate_ns - $write_margin_ns)}] -clock clk $write_outputs
+set_output_delay -min 0 -clock clk $write_outputs
 
-# The collision pin is sampled by the user's register at the next edge
-set_output_delay -max 1.0 -clock clk_ctrl [get_ports collision]
-set_output_delay -min 0 -clock clk_ctrl [get_ports collision]
+# Collision flag, sampled by the user's register at the next edge
+set_output_delay -max $user_setup_ns -clock clk [get_ports collision]
+set_output_delay -min 0 -clock clk [get_ports collision]
 
 # Derates
 set_timing_derate -early -cell_delay -net_delay 0.95
