@@ -8,7 +8,7 @@
 .include ../spice/row_decoder.spice
 
 * search state, changed between runs; before=1 adds the search without auto-zero
-.param data=1 share=0 autozero=1 rtie=1e15 vtie=1.2 before=0
+.param data=1 autozero=1 rtie=1e15 vtie=1.2 before=0
 .param period_ns=8
 
 * supplies
@@ -79,12 +79,17 @@ xbias ibias vbn vdd vss sense_bias
 * is fed back into the falling bitline, so that the split keeps the cell's time course and the
 * first read swings fully
 vgate gate 0 pwl(0 0 {period_ns*0.5n} 0 {period_ns*0.5n+100p} 1)
-bsplit_t vss rbl i = {min(share,1)*(1-data)} * i(vsense_t) * v(gate)
-bsplit_c vss rblb i = {min(share,1)*data} * i(vsense_c) * v(gate)
+* The cell current is sensed as a voltage (1 V per mA) into linear sources whose gains the search
+* sets with alter, so a step needs no reset. A share node inside the product instead sent the
+* operating point to a false state with the bitlines at hundreds of volts.
+bcurrent_t current_t 0 v = 1000 * i(vsense_t) * v(gate)
+bcurrent_c current_c 0 v = 1000 * i(vsense_c) * v(gate)
+gsplit_t vss rbl current_t 0 0
+gsplit_c vss rblb current_c 0 0
 * past a whole share, the excess pulls the other bitline down instead, which keeps both
 * sources away from the positive feedback of lifting a bitline above vdd
-breverse_t rblb vss i = {max(share-1,0)*(1-data)} * i(vsense_t) * v(gate)
-breverse_c rbl vss i = {max(share-1,0)*data} * i(vsense_c) * v(gate)
+greverse_t rblb vss current_t 0 0
+greverse_c rbl vss current_c 0 0
 
 * wire loads inside the sense amplifier, from the extracted read column
 .include sense_amp_wires.inc
@@ -160,7 +165,12 @@ while modes < 1 + measure_before
   let pol = 0
   while pol < 2
     let datum = 1 - pol
-    alterparam data = $&datum
+
+    * the stored bit is an .ic, so a new polarity or mode needs a reset; the deck holds data=1
+    if pol + modes > 0
+      alterparam data = $&datum
+      reset
+    end
 
     * bracket in margin, the split at sae in the direction of the stored bit
     let have_hi = 0
@@ -200,8 +210,21 @@ while modes < 1 + measure_before
         end
       end
 
-      alterparam share = $&snext
-      reset
+      * set the share, and past a whole share the excess on the other bitline
+      let forward = snext * 1e-3
+      let excess = 0
+      if snext > 1
+        let forward = 1e-3
+        let excess = (snext - 1) * 1e-3
+      end
+      let gain_split_t = forward * (1 - datum)
+      let gain_split_c = forward * datum
+      let gain_reverse_t = excess * (1 - datum)
+      let gain_reverse_c = excess * datum
+      alter gsplit_t gain = $&gain_split_t
+      alter gsplit_c gain = $&gain_split_c
+      alter greverse_t gain = $&gain_reverse_t
+      alter greverse_c gain = $&gain_reverse_c
       tran 2p $&tstop 0 100p
       let vhalf = v(vdd)[0] / 2
       let split = v(rbl) - v(rblb)
