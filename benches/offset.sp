@@ -11,6 +11,10 @@
 .param data=1 autozero=1 rtie=1e15 vtie=1.2 before=0
 .param period_ns=8
 
+* Most runs reach their operating point only by gmin stepping, after a plain Newton attempt of
+* about 100 iterations fails; skip that attempt
+.option noopiter
+
 * supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
