@@ -117,13 +117,18 @@ rtie_n xsa.auxn tie {rtie}
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rbl) v(rblb) v(rwl) v(sae) v(dout) v(az_tg) v(azb_tg) v(xsa.xcore.outp) v(xsa.xcore.outn)
+save v(xsa.xcore.set) v(xsa.xcore.clear)
 
 * search settings
 let nsteps = 12
 * A 3 mV bracket adds at most 1.5 mV to a sample's offset, about 0.6 mV of sigma in quadrature,
 * and saves a quarter of the search's runs against a 1 mV bracket
 let narrow = 3e-3
-let expand = 4e-3
+* Steps of 2.7 mV close the bracket on the step that crosses the threshold. After four of them
+* they double, so that a far threshold is still reached.
+let expand = 2.7e-3
+* reads lean about 1 mV toward the stored bit in each polarity at tt, ff and sf
+let lean = 1e-3
 let tsecond = second_edge
 let tdecide = second_edge + 5e-9
 let tstop = second_edge + 5.2e-9
@@ -155,9 +160,16 @@ let widest0 = 0
 let widest1 = 0
 let voided = 0
 let m_full = 0
-let m_one = 0
 let target = 0
 let snext = 0
+let slope = 0
+let s_last = 0
+let m_last = 0
+let m_one = 0
+let start_known = 0
+let start_margin = 0
+let stride = expand
+let dead_zone = 0
 
 let modes = 0
 while modes < 1 + measure_before
@@ -166,6 +178,7 @@ while modes < 1 + measure_before
     alterparam rtie = 1
     alterparam vtie = $&cm0
   end
+  let start_known = 0
   let pol = 0
   while pol < 2
     let datum = 1 - pol
@@ -184,33 +197,37 @@ while modes < 1 + measure_before
     let s_hi = 0
     let s_lo = 0
     let widen = 0
+    let stride = expand
     let step = 0
     while step < nsteps
-      * choose the next share of the cell current, starting from no split at all
-      if have_hi = 0
-        if have_lo = 1
-          let target = m_lo + expand * 2^widen
-          let widen = widen + 1
-        else
-          let target = 0
+      * choose the next margin and the share of the cell current for it
+      if step = 0
+        * the first polarity starts from no split at all, the second near the first one's
+        * threshold
+        let snext = 1
+        if start_known = 1
+          let target = start_margin
+          let snext = 1 + (target - m_one) / slope
         end
       else
-        if have_lo = 0
-          let target = m_hi - expand * 2^widen
-          let widen = widen + 1
-        else
+        if have_hi + have_lo = 2
+          * between bracket ends, interpolate
           let target = (m_hi + m_lo) / 2
-        end
-      end
-      * between bracket ends, interpolate; before that, follow the line through the full-swing
-      * read (share 0) and the first step (share 1)
-      let snext = 1
-      if step > 0
-        let snext = (target - m_full) / (m_one - m_full)
-      end
-      if have_hi = 1
-        if have_lo = 1
           let snext = s_hi + (target - m_hi) * (s_lo - s_hi) / (m_lo - m_hi)
+        else
+          * beyond the near end, follow the local line of margin against share
+          let reach = stride
+          if widen > 3
+            let reach = stride * 2^(widen - 3)
+          end
+          let widen = widen + 1
+          if have_hi = 1
+            let target = m_hi - reach
+            let snext = s_hi + (target - m_hi) / slope
+          else
+            let target = m_lo + reach
+            let snext = s_lo + (target - m_lo) / slope
+          end
         end
       end
 
@@ -238,11 +255,20 @@ while modes < 1 + measure_before
       meas tran diff_sae find vdiff when v(sae)=$&vhalf rise=1 td=$&tsecond
       meas tran dout_end find v(dout) at=$&tdecide
 
-      * the first read of every run swings fully and scales the share
+      * the first read of every run swings fully; in the first polarity it starts the line of
+      * margin against share at share 0
       if step = 0
         let m_full = split_first * (2 * datum - 1)
         if modes = 0
           let full_sum = full_sum + m_full / 2
+        end
+        if start_known = 0
+          let s_last = 0
+          let m_last = m_full
+        else
+          * the second polarity's line starts at the first one's margin at share 1
+          let s_last = 1
+          let m_last = m_one
         end
       end
 
@@ -257,6 +283,18 @@ while modes < 1 + measure_before
           meas tran diff_released find vdiff at=$&treleased
           let vcm = (v(xsa.xcore.outp) + v(xsa.xcore.outn)) / 2
           meas tran cm_now find vcm at=$&taz
+          * A latch that drives neither set nor clear past half of vdd with no split (most samples
+          * at ss and fs) leaves dout at the stored bit over a dead zone, up to 27 mV wide at ss,
+          * so both polarities' thresholds lie out against the stored bit.
+          meas tran set_peak max v(xsa.xcore.set) from=$&tsecond to=$&tdecide
+          meas tran clear_peak max v(xsa.xcore.clear) from=$&tsecond to=$&tdecide
+          let dead_zone = 1
+          if set_peak > vhalf
+            let dead_zone = 0
+          end
+          if clear_peak > vhalf
+            let dead_zone = 0
+          end
           if modes = 0
             let held_mv = 1000 * diff_held
             let released_mv = 1000 * diff_released
@@ -267,6 +305,13 @@ while modes < 1 + measure_before
           else
             let cm1 = cm_now
           end
+        end
+      end
+
+      * a first polarity in the dead zone steps twice as far
+      if step = 0
+        if pol = 0
+          let stride = expand * (1 + dead_zone)
         end
       end
 
@@ -285,10 +330,6 @@ while modes < 1 + measure_before
       echo "step mode=$&modes data=$&datum share=$&snext margin=$&margin diff=$&diff_sae correct=$&correct"
 
       * collect the preamplifier's differential output against the split near the threshold
-      if step = 0
-        let m_one = margin
-      end
-
       if modes = 0
         if abs(margin) < gain_window
           let gain_n = gain_n + 1
@@ -308,6 +349,22 @@ while modes < 1 + measure_before
       end
 
       if usable = 1
+        * local slope of margin against share, from this step and the last usable one when
+        * they lie at least 1 mV apart
+        if abs(margin - m_last) > 1e-3
+          let secant = (margin - m_last) / (snext - s_last)
+          if secant < 0
+            let slope = secant
+          end
+        end
+        if step = 0
+          if start_known = 0
+            let m_one = margin
+          end
+        end
+        let s_last = snext
+        let m_last = margin
+
         if correct = 1
           if have_hi = 0
             let have_hi = 1
@@ -353,6 +410,15 @@ while modes < 1 + measure_before
 
     * threshold in split terms, signed as rbl - rblb
     if have_hi + have_lo = 2
+      * the second polarity starts at the first one's threshold split, moved 2 mV against its
+      * stored bit for the two leans; in the dead zone it starts at the first one's margin
+      if pol = 0
+        let start_known = 1
+        let start_margin = (m_hi + m_lo) / 2
+        if dead_zone = 0
+          let start_margin = -start_margin - 2 * lean
+        end
+      end
       let threshold = (m_hi + m_lo) / 2 * (2 * datum - 1)
       echo "threshold mode=$&modes data=$&datum split=$&threshold bracket=$&m_lo,$&m_hi"
       if modes = 0
