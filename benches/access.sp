@@ -2,7 +2,9 @@
 
 .include ../spice/bitcell.spice
 .include ../spice/array.spice
-.include ../spice/row_decoder.spice
+.include ../spice/predecoder.spice
+.include ../spice/row_driver.spice
+.include ../spice/access_register.spice
 .include ../spice/write_driver.spice
 .include ../spice/precharge.spice
 .include ../spice/sense_amp.spice
@@ -37,10 +39,12 @@ xbuf_clk clk_in vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 * Sequence, inputs change at the falling edges:
 * reset until edge 0; write row 0 with ones (edge 0) and row 1 with zeros (edge 1); read row 1 (edge 2),
 * then row 0 (edge 3, every dout rises) and row 1 again (edge 4, every dout falls), while rows 2, 3
-* and 4 are written.
+* and 4 are written; edge 5 neither reads nor writes, so that both registered enables fall.
 vrst rst_in 0 pwl(0 0 {0.5*period_ns*1n} 0 {0.5*period_ns*1n+100p} {vdd})
-vwen wen_in 0 pwl(0 0 {0.5*period_ns*1n} 0 {0.5*period_ns*1n+100p} {vdd})
-vren ren_in 0 pwl(0 0 {2.5*period_ns*1n} 0 {2.5*period_ns*1n+100p} {vdd})
+vwen wen_in 0 pwl(0 0 {0.5*period_ns*1n} 0 {0.5*period_ns*1n+100p} {vdd} {5.5*period_ns*1n} {vdd}
++ {5.5*period_ns*1n+100p} 0)
+vren ren_in 0 pwl(0 0 {2.5*period_ns*1n} 0 {2.5*period_ns*1n+100p} {vdd} {5.5*period_ns*1n} {vdd}
++ {5.5*period_ns*1n+100p} 0)
 * addr_a 0, 1, 2, 3, 4 at edges 0 to 4
 va0 a0_in 0 pwl(0 0 {1.5*period_ns*1n} 0 {1.5*period_ns*1n+100p} {vdd} {2.5*period_ns*1n} {vdd}
 + {2.5*period_ns*1n+100p} 0 {3.5*period_ns*1n} 0 {3.5*period_ns*1n+100p} {vdd}
@@ -110,11 +114,12 @@ xflop13 clk dout_b13 vss vss vdd_bench vdd_bench q13 sky130_fd_sc_hd__dfxtp_1
 xflop14 clk dout_b14 vss vss vdd_bench vdd_bench q14 sky130_fd_sc_hd__dfxtp_1
 xflop15 clk dout_b15 vss vss vdd_bench vdd_bench q15 sky130_fd_sc_hd__dfxtp_1
 
-.tran 100p {5.75*period_ns*1n} 0 100p
+.tran 100p {6*period_ns*1n+1.5n} 0 100p
 
 .control
-save v(clk) v(half) v(tenth) v(period) v(xdut.re) v(xdut.az) v(xdut.pre_b) v(xdut.sae) v(xdut.wde)
-+ v(xdut.rwl0) v(xdut.rwl1) v(xdut.wwl3) v(xdut.wwl4)
+save v(clk) v(half) v(tenth) v(period) v(vdd) v(xdut.re) v(xdut.we) v(xdut.az) v(xdut.pre_b) v(xdut.sae)
++ v(xdut.wde) v(xdut.rwl_en) v(xdut.wwl_en) v(xdut.xtiming.dt1) v(xdut.b_low0) v(xdut.b_low1)
++ v(xdut.rwl0) v(xdut.rwl1) v(xdut.wwl1) v(xdut.wwl3) v(xdut.wwl4)
 + v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7)
 + v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15)
 + v(xdut.rblb0) v(xdut.rblb1) v(xdut.rblb2) v(xdut.rblb3) v(xdut.rblb4) v(xdut.rblb5) v(xdut.rblb6) v(xdut.rblb7)
@@ -126,40 +131,63 @@ run
 let h = v(half)[0]
 let h10 = v(tenth)[0]
 let tp = v(period)[0]*1e-9
+let supply = v(vdd)[0]
 
-* take the worst of the read at edge 3 (every dout rises) and at edge 4 (every dout falls)
+* reads at edge 3 (every dout rises) and at edge 4 (every dout falls), the latest of each event
 let c2d = 0
+let t_reg = 0
 let t_az_fall = 0
 let t_pre_rise = 0
+let t_rwl_en = 0
+let t_rwl_en_off = 0
 let t_rwl = 0
 let t_rwl10 = 0
 let t_sae = 0
 let az_margin = 1
 let pre_margin = 1
+let enable_margin = 1
 let split = 10
+let peak = 10
 foreach edge 3 4
   let from = ($edge + 0.75)*tp
+  let to = ($edge + 1.75)*tp
   if $edge = 3
     set row = 0
     set sense = rise
+    set old = 1
   else
     set row = 1
     set sense = fall
+    set old = 0
   end
+  meas tran line_new trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.b_low$row) val=$&h td=$&from rise=1
+  meas tran line_old trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.b_low$old) val=$&h td=$&from fall=1
   meas tran az trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.az) val=$&h td=$&from fall=1
   meas tran pre trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.pre_b) val=$&h td=$&from rise=1
+  meas tran rwl_en trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.rwl_en) val=$&h td=$&from rise=1
   meas tran rwl trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.rwl$row) val=$&h td=$&from rise=1
   meas tran rwl10 trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.rwl$row) val=$&h10 td=$&from rise=1
   meas tran sae trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.sae) val=$&h td=$&from rise=1
+  meas tran rwl_en_off trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.rwl_en) val=$&h td=$&from fall=1
+  meas tran rwl_peak max v(xdut.rwl$row) from=$&from to=$&to
+  let reg = line_new + (line_old - line_new)*(line_old gt line_new)
+  let t_reg = t_reg + (reg - t_reg)*(reg gt t_reg)
   let t_az_fall = t_az_fall + (az - t_az_fall)*(az gt t_az_fall)
   let t_pre_rise = t_pre_rise + (pre - t_pre_rise)*(pre gt t_pre_rise)
+  let t_rwl_en = t_rwl_en + (rwl_en - t_rwl_en)*(rwl_en gt t_rwl_en)
   let t_rwl = t_rwl + (rwl - t_rwl)*(rwl gt t_rwl)
+  let t_rwl_en_off = t_rwl_en_off + (rwl_en_off - t_rwl_en_off)*(rwl_en_off gt t_rwl_en_off)
   let t_rwl10 = t_rwl10 + (rwl10 - t_rwl10)*(rwl10 gt t_rwl10)
   let t_sae = t_sae + (sae - t_sae)*(sae gt t_sae)
+  let peak = peak + (rwl_peak - peak)*(rwl_peak lt peak)
   let margin = rwl10 - az
   let az_margin = az_margin + (margin - az_margin)*(margin lt az_margin)
   let margin = rwl10 - pre
   let pre_margin = pre_margin + (margin - pre_margin)*(margin lt pre_margin)
+  let margin = rwl_en - az
+  let enable_margin = enable_margin + (margin - enable_margin)*(margin lt enable_margin)
+  let margin = rwl_en - pre
+  let enable_margin = enable_margin + (margin - enable_margin)*(margin lt enable_margin)
   meas tran t_sense when v(xdut.sae)=$&h td=$&from rise=1
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran vt find v(xdut.rbl$bit) at=$&t_sense
@@ -171,10 +199,71 @@ foreach edge 3 4
   end
 end
 
+* lead of each gate's inputs on the gate
+* read and write gates: the registered enable against the delayed clock, rising (re at edge 2, we at
+* edge 0) and falling (both at edge 5); row gates: the old row's line falling and the new row's rising
+* against rwl_en, at edges 2 to 4
+let lead = 1
+foreach gate 1 2 3 4
+  set node = re
+  set sense = rise
+  let from = 2.75*tp
+  if $gate = 2
+    set sense = fall
+    let from = 5.75*tp
+  end
+  if $gate = 3
+    set node = we
+    let from = 0.75*tp
+  end
+  if $gate = 4
+    set node = we
+    set sense = fall
+    let from = 5.75*tp
+  end
+  meas tran input_at when v(xdut.$node)=$&h td=$&from $sense=1
+  meas tran gate_at when v(xdut.xtiming.dt1)=$&h td=$&from rise=1
+  let margin = gate_at - input_at
+  let lead = lead + (margin - lead)*(margin lt lead)
+end
+let lead_enables = lead
+foreach edge 2 3 4
+  let from = ($edge + 0.75)*tp
+  if $edge = 3
+    set new = 0
+    set old = 1
+  else
+    set new = 1
+    set old = 0
+  end
+  meas tran line_new when v(xdut.b_low$new)=$&h td=$&from rise=1
+  meas tran line_old when v(xdut.b_low$old)=$&h td=$&from fall=1
+  meas tran gate_at when v(xdut.rwl_en)=$&h td=$&from rise=1
+  let margin = gate_at - line_new
+  let lead = lead + (margin - lead)*(margin lt lead)
+  let margin = gate_at - line_old
+  let lead = lead + (margin - lead)*(margin lt lead)
+end
+
+* writes at edge 1 (no read) and edge 3 (with a read): the data's lead on the wordline, and the
+* earliest rise of either write gate, which bounds ctrl's address and data outputs
+let data_lead = 1
+let write_gate = 10
+foreach edge 1 3
+  let from = ($edge + 0.75)*tp
+  let after = ($edge + 1)*tp
+  meas tran wde_at trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wde) val=$&h td=$&after rise=1
+  meas tran wwl_at trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl$edge) val=$&h td=$&after rise=1
+  meas tran wwl_en_at trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl_en) val=$&h td=$&after rise=1
+  let margin = wwl_at - wde_at
+  let data_lead = data_lead + (margin - data_lead)*(margin lt data_lead)
+  let write_gate = write_gate + (wde_at - write_gate)*(wde_at lt write_gate)
+  let write_gate = write_gate + (wwl_en_at - write_gate)*(wwl_en_at lt write_gate)
+end
+
 * write events of edge 3, row 3, and the end of its read
-* The targets are taken from 0.35 periods on, after the last write of the cycle before has ended.
 let from = 3.75*tp
-let after = 4.1*tp
+let after = 4*tp
 meas tran wde_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wde) val=$&h td=$&after rise=1
 meas tran wwl_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl3) val=$&h td=$&after rise=1
 meas tran wwl_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl3) val=$&h td=$&after fall=1
@@ -185,6 +274,7 @@ meas tran pre_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.pre_b) val=$
 meas tran az_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.az) val=$&h td=$&after rise=1
 let from = 2.75*tp
 meas tran reg trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.re) val=$&h td=$&from rise=1
+meas tran gate trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.xtiming.dt1) val=$&h td=$&from rise=1
 
 * report in ns
 let points = length(time)
@@ -193,11 +283,19 @@ let ns = 1e9
 let v1 = c2d*ns
 echo "clock_to_data_ns = $&v1"
 let v1 = reg*ns
+echo "t_re_ns = $&v1"
+let v1 = gate*ns
+echo "t_gate_ns = $&v1"
+let v1 = t_reg*ns
 echo "t_reg_ns = $&v1"
 let v1 = t_az_fall*ns
 echo "t_az_fall_ns = $&v1"
 let v1 = t_pre_rise*ns
 echo "t_pre_rise_ns = $&v1"
+let v1 = t_rwl_en*ns
+echo "t_rwl_en_ns = $&v1"
+let v1 = t_rwl_en_off*ns
+echo "t_rwl_en_fall_ns = $&v1"
 let v1 = t_rwl10*ns
 echo "t_rwl10_ns = $&v1"
 let v1 = t_rwl*ns
@@ -224,10 +322,11 @@ let v1 = wde_fall*ns
 echo "t_wde_fall_ns = $&v1"
 let v1 = (wde_rise - sae_fall)*ns
 echo "write_after_sense_ns = $&v1"
+
 * clock-to-data budget terms, from the latest of each event over both reads
-let v1 = reg*ns
+let v1 = t_reg*ns
 echo "term_clock_to_register_ns = $&v1"
-let v1 = (t_rwl - reg)*ns
+let v1 = (t_rwl - t_reg)*ns
 echo "term_register_to_rwl_ns = $&v1"
 let v1 = (t_sae - t_rwl)*ns
 echo "term_rwl_to_sae_ns = $&v1"
@@ -235,10 +334,24 @@ let v1 = (c2d - t_sae)*ns
 echo "term_sae_to_dout_ns = $&v1"
 let v1 = split*1000
 echo "split_at_sae_mv = $&v1"
+let v1 = peak/supply
+echo "rwl_peak_ratio = $&v1"
+
+* margins and leads
 let v1 = az_margin*ns
 echo "az_margin_ns = $&v1"
 let v1 = pre_margin*ns
 echo "pre_margin_ns = $&v1"
+let v1 = enable_margin*ns
+echo "wordline_after_autozero_ns = $&v1"
+let v1 = lead_enables*ns
+echo "enable_lead_ns = $&v1"
+let v1 = lead*ns
+echo "register_lead_ns = $&v1"
+let v1 = data_lead*ns
+echo "write_data_to_wordline_ns = $&v1"
+let v1 = write_gate*ns
+echo "write_gate_ns = $&v1"
 .endc
 
 .end

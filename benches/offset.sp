@@ -5,7 +5,8 @@
 .include ../spice/sense_amp.spice
 .include ../spice/sense_bias.spice
 .include ../spice/timing_gen.spice
-.include ../spice/row_decoder.spice
+.include ../spice/access_register.spice
+.include ../spice/row_driver.spice
 
 * search state, changed between runs; before=1 adds the search without auto-zero
 .param data=1 autozero=1 rtie=1e15 vtie=1.2 before=0
@@ -23,28 +24,38 @@ ireference vdd ibias 10u
 
 * clock: a full-swing read at the first edge (0.5 ns), the measured read one period later
 vclk_in clk_in 0 pulse(0 {vdd} 0.45n 100p 100p {period_ns*0.5n-100p} {period_ns*1n} 2)
-vrst_in rst_in 0 pwl(0 0 0.1n 0 0.2n {vdd})
+vrst_in rst_in 0 pwl(0 0 0.02n 0 0.1n {vdd})
 vren_in ren_in 0 {vdd}
 vlow_in low_in 0 0
 xbuf_clk clk_in vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
-xbuf_rst rst_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+* a clock buffer releases the registers well ahead of the first edge at ss
+xbuf_rst rst_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__clkbuf_4
 xbuf_ren ren_in vss vss vdd_bench vdd_bench ren_b sky130_fd_sc_hd__buf_2
-xbuf_address low_in vss vss vdd_bench vdd_bench address sky130_fd_sc_hd__buf_2
-xbuf_write low_in vss vss vdd_bench vdd_bench we sky130_fd_sc_hd__buf_2
+xbuf_select ren_in vss vss vdd_bench vdd_bench select sky130_fd_sc_hd__buf_2
+xbuf_low low_in vss vss vdd_bench vdd_bench low sky130_fd_sc_hd__buf_2
 
-* clock buffer and read enable register as in the macro
-xclkbuf_ctrl clk vss vss vdd vdd clk_ctrl sky130_fd_sc_hd__clkbuf_4
-xre_flop clk_ctrl ren_b rst_n vss vss vdd vdd re sky130_fd_sc_hd__dfrtp_1
-
-xtiming clk_ctrl re we rst_n pre_b az_tg azb_tg rwl_en sae wde wwl_en vdd vss timing_gen
-xdecoder address address address address rwl_en rwl rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
-+ rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss row_decoder
+* access register on row 0, timing generator and row driver as in the macro
+xaccess clk rst_n select low low low select low low low ren_b low
++ clk_buf low0 low1 low2 low3 high0 high1 high2 high3 re we vdd vss access_register
+xtiming clk_buf re we rst_n pre_b az_tg azb_tg rwl_en sae wde wwl_en vdd vss timing_gen
+xrow low0 low1 low2 low3 high0 high1 high2 high3 rwl_en rwl rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
++ rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss row_driver
 
 * estimated loads of the macro
-* clock: 12 fF of wire and the clock pins of 17 more registers (1.8 fF each)
-cclk clk vss 4f
-cclk_ctrl clk_ctrl vss 43f
+* clock pin: 20 um to each clock buffer and ctrl's clock buffer input; buffered clock, enables and
+* predecoded lines: 20 um between blocks; wordline enable: 30 um to the row driver
+cclk clk vss 10f
+cclk_buf clk_buf vss 4f
 cre re vss 4f
+cwe we vss 4f
+clow0 low0 vss 4f
+clow1 low1 vss 4f
+clow2 low2 vss 4f
+clow3 low3 vss 4f
+chigh0 high0 vss 4f
+chigh1 high1 vss 4f
+chigh2 high2 vss 4f
+chigh3 high3 vss 4f
 crwl_en rwl_en vss 6f
 * the other 15 columns' gate load and the wire each drawn column holds, and 20 um from the
 * timing generator: pre_b 4.35 + 1.2 fF a column (three PMOS), az 2.9 + 1.6 fF (two dummies),

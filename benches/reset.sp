@@ -2,7 +2,9 @@
 
 .include ../spice/bitcell.spice
 .include ../spice/array.spice
-.include ../spice/row_decoder.spice
+.include ../spice/predecoder.spice
+.include ../spice/row_driver.spice
+.include ../spice/access_register.spice
 .include ../spice/write_driver.spice
 .include ../spice/precharge.spice
 .include ../spice/sense_amp.spice

@@ -6,22 +6,32 @@
 + dout_b0 dout_b1 dout_b2 dout_b3 dout_b4 dout_b5 dout_b6 dout_b7 dout_b8 dout_b9 dout_b10 dout_b11 dout_b12 dout_b13 dout_b14 dout_b15
 + collision ibias vdd vss
 
-* clock buffers, one for the address registers and one for the rest
-xclkbuf_addr clk vss vss vdd vdd clk_addr sky130_fd_sc_hd__clkbuf_4
+* clock buffer of ctrl
 xclkbuf_ctrl clk vss vss vdd vdd clk_ctrl sky130_fd_sc_hd__clkbuf_4
 
-* input registers and collision flag
-xctrl clk_addr clk_ctrl rst_n wen_a addr_a0 addr_a1 addr_a2 addr_a3
+* port A registers and collision flag
+xctrl clk_ctrl rst_n wen_a addr_a0 addr_a1 addr_a2 addr_a3
 + din_a0 din_a1 din_a2 din_a3 din_a4 din_a5 din_a6 din_a7 din_a8 din_a9 din_a10 din_a11 din_a12 din_a13 din_a14 din_a15
-+ ren_b addr_b0 addr_b1 addr_b2 addr_b3 we re a_q0 a_q1 a_q2 a_q3
-+ d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
-+ b_q0 b_q1 b_q2 b_q3 collision vdd vss ctrl
++ ren_b addr_b0 addr_b1 addr_b2 addr_b3 a_q0 a_q1 a_q2 a_q3
++ d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15 collision vdd vss ctrl
 
-xtiming clk_ctrl re we rst_n pre_b az azb rwl_en sae wde wwl_en vdd vss timing_gen
+* port B predecoder ahead of the access register
+xpredecoder_b addr_b0 addr_b1 addr_b2 addr_b3 b_dlow0 b_dlow1 b_dlow2 b_dlow3 b_dhigh0 b_dhigh1 b_dhigh2 b_dhigh3
++ vdd vss predecoder
 
-* row decoders, port A on the write wordlines and port B on the read wordlines
-xdecoder_a a_q0 a_q1 a_q2 a_q3 wwl_en wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vss row_decoder
-xdecoder_b b_q0 b_q1 b_q2 b_q3 rwl_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss row_decoder
+* access register and timing generator on one clock buffer
+xaccess clk rst_n b_dlow0 b_dlow1 b_dlow2 b_dlow3 b_dhigh0 b_dhigh1 b_dhigh2 b_dhigh3 ren_b wen_a
++ clk_buf b_low0 b_low1 b_low2 b_low3 b_high0 b_high1 b_high2 b_high3 re we vdd vss access_register
+xtiming clk_buf re we rst_n pre_b az azb rwl_en sae wde wwl_en vdd vss timing_gen
+
+* port A predecoder after ctrl's address register
+xpredecoder_a a_q0 a_q1 a_q2 a_q3 a_low0 a_low1 a_low2 a_low3 a_high0 a_high1 a_high2 a_high3 vdd vss predecoder
+
+* row drivers, port A on the write wordlines and port B on the read wordlines
+xrow_a a_low0 a_low1 a_low2 a_low3 a_high0 a_high1 a_high2 a_high3 wwl_en
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vss row_driver
+xrow_b b_low0 b_low1 b_low2 b_low3 b_high0 b_high1 b_high2 b_high3 rwl_en
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss row_driver
 
 * write drivers
 xwrite0 d_q0 wde wbl0 wblb0 vdd vss write_driver
@@ -66,15 +76,15 @@ xread15 rbl15 rblb15 pre_b az azb sae rst_n dout_b15 vbn vdd vss read_column
 xbias ibias vbn vdd vss sense_bias
 
 * estimated wire loads at 0.2 fF/um
-* clock: 20 um to the buffers, 30 um along the address registers, 60 um to the other registers and
-* the timing generator
-cwire_clk clk vss 4f
-cwire_clk_addr clk_addr vss 6f
+* clock: 20 um to each clock buffer, 60 um along ctrl's registers
+cwire_clk clk vss 8f
 cwire_clk_ctrl clk_ctrl vss 12f
+* buffered clock, 20 um from the access register to the timing generator
+cwire_clk_buf clk_buf vss 4f
 * registered enables, 20 um to the timing generator
 cwire_we we vss 4f
 cwire_re re vss 4f
-* wordline enables, 30 um to each decoder
+* wordline enables, 30 um to each row driver
 cwire_wwl_en wwl_en vss 6f
 cwire_rwl_en rwl_en vss 6f
 * column-wide lines, 20 um from the timing generator; the drawn columns hold their own 80 um
@@ -105,15 +115,36 @@ cwire_dout15 dout_b15 vss 10f
 cwire_vbn vbn vss 14f
 * reset, 40 um through the registers and 60 um along the columns
 cwire_rst_n rst_n vss 20f
-* addresses, 20 um to each decoder
+* addresses, 20 um from ctrl to port A's predecoder
 cwire_a_q0 a_q0 vss 4f
 cwire_a_q1 a_q1 vss 4f
 cwire_a_q2 a_q2 vss 4f
 cwire_a_q3 a_q3 vss 4f
-cwire_b_q0 b_q0 vss 4f
-cwire_b_q1 b_q1 vss 4f
-cwire_b_q2 b_q2 vss 4f
-cwire_b_q3 b_q3 vss 4f
+* predecoded lines, 20 um between blocks
+cwire_a_low0 a_low0 vss 4f
+cwire_a_low1 a_low1 vss 4f
+cwire_a_low2 a_low2 vss 4f
+cwire_a_low3 a_low3 vss 4f
+cwire_a_high0 a_high0 vss 4f
+cwire_a_high1 a_high1 vss 4f
+cwire_a_high2 a_high2 vss 4f
+cwire_a_high3 a_high3 vss 4f
+cwire_b_dlow0 b_dlow0 vss 4f
+cwire_b_dlow1 b_dlow1 vss 4f
+cwire_b_dlow2 b_dlow2 vss 4f
+cwire_b_dlow3 b_dlow3 vss 4f
+cwire_b_dhigh0 b_dhigh0 vss 4f
+cwire_b_dhigh1 b_dhigh1 vss 4f
+cwire_b_dhigh2 b_dhigh2 vss 4f
+cwire_b_dhigh3 b_dhigh3 vss 4f
+cwire_b_low0 b_low0 vss 4f
+cwire_b_low1 b_low1 vss 4f
+cwire_b_low2 b_low2 vss 4f
+cwire_b_low3 b_low3 vss 4f
+cwire_b_high0 b_high0 vss 4f
+cwire_b_high1 b_high1 vss 4f
+cwire_b_high2 b_high2 vss 4f
+cwire_b_high3 b_high3 vss 4f
 * write data, 40 um on average from the registers to each column
 cwire_d_q0 d_q0 vss 8f
 cwire_d_q1 d_q1 vss 8f
