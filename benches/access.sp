@@ -119,6 +119,7 @@ xflop15 clk dout_b15 vss vss vdd_bench vdd_bench q15 sky130_fd_sc_hd__dfxtp_1
 .control
 save v(clk) v(half) v(tenth) v(period) v(vdd) v(xdut.re) v(xdut.we) v(xdut.az) v(xdut.pre_b) v(xdut.sae)
 + v(xdut.wde) v(xdut.rwl_en) v(xdut.wwl_en) v(xdut.xtiming.dt1) v(xdut.b_low0) v(xdut.b_low1)
++ v(addr_b0) v(xdut.b_dlow0) v(xdut.b_dlow1)
 + v(xdut.rwl0) v(xdut.rwl1) v(xdut.wwl1) v(xdut.wwl3) v(xdut.wwl4)
 + v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7)
 + v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15)
@@ -245,6 +246,27 @@ foreach edge 2 3 4
   let lead = lead + (margin - lead)*(margin lt lead)
 end
 
+* port B's predecoder, from addr_b0 changing at the falling edges before edges 2 to 4 to the
+* predecoded lines at the access register's inputs
+let predecode = 0
+foreach edge 2 3 4
+  let from = ($edge + 0.4)*tp
+  if $edge = 3
+    set new = 0
+    set old = 1
+    set sense = fall
+  else
+    set new = 1
+    set old = 0
+    set sense = rise
+  end
+  meas tran pin_at when v(addr_b0)=$&h td=$&from $sense=1
+  meas tran line_new when v(xdut.b_dlow$new)=$&h td=$&from rise=1
+  meas tran line_old when v(xdut.b_dlow$old)=$&h td=$&from fall=1
+  let late = line_new + (line_old - line_new)*(line_old gt line_new)
+  let predecode = predecode + (late - pin_at - predecode)*((late - pin_at) gt predecode)
+end
+
 * writes at edge 1 (no read) and edge 3 (with a read): the data's lead on the wordline, and the
 * earliest rise of either write gate, which bounds ctrl's address and data outputs
 let data_lead = 1
@@ -352,6 +374,8 @@ let v1 = data_lead*ns
 echo "write_data_to_wordline_ns = $&v1"
 let v1 = write_gate*ns
 echo "write_gate_ns = $&v1"
+let v1 = predecode*ns
+echo "addr_b_predecode_ns = $&v1"
 .endc
 
 .end
