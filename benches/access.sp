@@ -344,6 +344,8 @@ let v1 = wde_fall*ns
 echo "t_wde_fall_ns = $&v1"
 let v1 = (wde_rise - sae_fall)*ns
 echo "write_after_sense_ns = $&v1"
+let v1 = (wde_fall - wwl_fall)*ns
+echo "wordline_before_data_end_ns = $&v1"
 
 * clock-to-data budget terms, from the latest of each event over both reads
 let v1 = t_reg*ns

@@ -108,38 +108,38 @@ xpw3t wt3 wm3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * stages 4 to 8 run from the write start, so that the write keeps its length after a late read
 * stage 4 to wt4
-xnw4l w4a nws vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpw4l w4a nws vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnw4l w4a nws vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpw4l w4a nws vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnw4m wm4 w4a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpw4m wm4 w4a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnw4t wt4 wm4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpw4t wt4 wm4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* stages 5 to 7 to wt7, the write wordline end, a pulse of about 1.2 ns at tt
-xnw5l w5a wt4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpw5l w5a wt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* stages 5 to 7 to wt7, the write wordline end, a pulse of about 1.5 ns at ss
+xnw5l w5a wt4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpw5l w5a wt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnw5m wm5 w5a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpw5m wm5 w5a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnw5t wt5 wm5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpw5t wt5 wm5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-xnw6l w6a wt5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpw6l w6a wt5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnw6l w6a wt5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpw6l w6a wt5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnw6m wm6 w6a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpw6m wm6 w6a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnw6t wt6 wm6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpw6t wt6 wm6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-xnw7l w7a wt6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpw7l w7a wt6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnw7l w7a wt6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpw7l w7a wt6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnw7m wm7 w7a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpw7m wm7 w7a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnw7t wt7 wm7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpw7t wt7 wm7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * stage 8 to wm8, the write driver end, after the wordline falls
-xnw8l w8a wt7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpw8l w8a wt7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnw8l w8a wt7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpw8l w8a wt7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnw8m wm8 w8a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpw8m wm8 w8a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnw8t wt8 wm8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
