@@ -37,28 +37,27 @@ vclk clk_in 0 pulse(0 {vdd} {period_ns*1n-50p} 100p 100p {period_ns*0.5n-100p} {
 xbuf_clk clk_in vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 
 * Sequence, inputs change at the falling edges:
-* reset until edge 0; write row 0 with ones (edge 0) and row 1 with zeros (edge 1); read row 1 (edge 2),
-* then row 0 (edge 3, every dout rises) and row 1 again (edge 4, every dout falls), while rows 2, 3
-* and 4 are written; edge 5 neither reads nor writes, so that both registered enables fall.
+* reset until edge 0; write row 0 with ones (edge 0) and row 1 with zeros (edge 1); read row 0
+* (edge 2, every dout rises from its reset value) and row 1 (edge 3, every dout falls) while rows 2
+* and 3 are written; edge 4 neither reads nor writes, so that both registered enables fall.
 vrst rst_in 0 pwl(0 0 {0.5*period_ns*1n} 0 {0.5*period_ns*1n+100p} {vdd})
-vwen wen_in 0 pwl(0 0 {0.5*period_ns*1n} 0 {0.5*period_ns*1n+100p} {vdd} {5.5*period_ns*1n} {vdd}
-+ {5.5*period_ns*1n+100p} 0)
-vren ren_in 0 pwl(0 0 {2.5*period_ns*1n} 0 {2.5*period_ns*1n+100p} {vdd} {5.5*period_ns*1n} {vdd}
-+ {5.5*period_ns*1n+100p} 0)
-* addr_a 0, 1, 2, 3, 4 at edges 0 to 4
-va0 a0_in 0 pwl(0 0 {1.5*period_ns*1n} 0 {1.5*period_ns*1n+100p} {vdd} {2.5*period_ns*1n} {vdd}
-+ {2.5*period_ns*1n+100p} 0 {3.5*period_ns*1n} 0 {3.5*period_ns*1n+100p} {vdd}
-+ {4.5*period_ns*1n} {vdd} {4.5*period_ns*1n+100p} 0)
-va1 a1_in 0 pwl(0 0 {2.5*period_ns*1n} 0 {2.5*period_ns*1n+100p} {vdd} {4.5*period_ns*1n} {vdd}
+vwen wen_in 0 pwl(0 0 {0.5*period_ns*1n} 0 {0.5*period_ns*1n+100p} {vdd} {4.5*period_ns*1n} {vdd}
 + {4.5*period_ns*1n+100p} 0)
-va2 a2_in 0 pwl(0 0 {4.5*period_ns*1n} 0 {4.5*period_ns*1n+100p} {vdd})
+vren ren_in 0 pwl(0 0 {2.5*period_ns*1n} 0 {2.5*period_ns*1n+100p} {vdd} {4.5*period_ns*1n} {vdd}
++ {4.5*period_ns*1n+100p} 0)
+* addr_a 0, 1, 2, 3 at edges 0 to 3
+va0 a0_in 0 pwl(0 0 {1.5*period_ns*1n} 0 {1.5*period_ns*1n+100p} {vdd} {2.5*period_ns*1n} {vdd}
++ {2.5*period_ns*1n+100p} 0 {3.5*period_ns*1n} 0 {3.5*period_ns*1n+100p} {vdd})
+va1 a1_in 0 pwl(0 0 {2.5*period_ns*1n} 0 {2.5*period_ns*1n+100p} {vdd})
+va2 a2_in 0 0
 va3 a3_in 0 0
-* din ones at edges 0 and 4
+* din ones at edges 0 and 2
 vdin din_in 0 pwl(0 0 {0.5*period_ns*1n} 0 {0.5*period_ns*1n+100p} {vdd} {1.5*period_ns*1n} {vdd}
-+ {1.5*period_ns*1n+100p} 0 {4.5*period_ns*1n} 0 {4.5*period_ns*1n+100p} {vdd})
-* addr_b 1, 0, 1 at edges 2 to 4
-vb0 b0_in 0 pwl(0 0 {2.5*period_ns*1n} 0 {2.5*period_ns*1n+100p} {vdd} {3.5*period_ns*1n} {vdd}
-+ {3.5*period_ns*1n+100p} 0 {4.5*period_ns*1n} 0 {4.5*period_ns*1n+100p} {vdd})
++ {1.5*period_ns*1n+100p} 0 {2.5*period_ns*1n} 0 {2.5*period_ns*1n+100p} {vdd}
++ {3.5*period_ns*1n} {vdd} {3.5*period_ns*1n+100p} 0)
+* addr_b 1, 1, 0, 1 at edges 0 to 3
+vb0 b0_in 0 pwl(0 {vdd} {2.5*period_ns*1n} {vdd} {2.5*period_ns*1n+100p} 0 {3.5*period_ns*1n} 0
++ {3.5*period_ns*1n+100p} {vdd})
 vb1 b1_in 0 0
 
 * input buffers
@@ -114,13 +113,15 @@ xflop13 clk dout_b13 vss vss vdd_bench vdd_bench q13 sky130_fd_sc_hd__dfxtp_1
 xflop14 clk dout_b14 vss vss vdd_bench vdd_bench q14 sky130_fd_sc_hd__dfxtp_1
 xflop15 clk dout_b15 vss vss vdd_bench vdd_bench q15 sky130_fd_sc_hd__dfxtp_1
 
-.tran 100p {6*period_ns*1n+1.5n} 0 100p
+* A 50 ps step keeps each event within about 15 ps of a 25 ps step's, where 100 ps moved
+* clock-to-data by 40 ps.
+.tran 50p {5*period_ns*1n+1.5n} 0 50p
 
 .control
 save v(clk) v(half) v(tenth) v(period) v(vdd) v(xdut.re) v(xdut.we) v(xdut.az) v(xdut.pre_b) v(xdut.sae)
 + v(xdut.wde) v(xdut.rwl_en) v(xdut.wwl_en) v(xdut.xtiming.dt1) v(xdut.b_low0) v(xdut.b_low1)
 + v(addr_b0) v(xdut.b_dlow0) v(xdut.b_dlow1)
-+ v(xdut.rwl0) v(xdut.rwl1) v(xdut.wwl1) v(xdut.wwl3) v(xdut.wwl4)
++ v(xdut.rwl0) v(xdut.rwl1) v(xdut.wwl1) v(xdut.wwl2)
 + v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7)
 + v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15)
 + v(xdut.rblb0) v(xdut.rblb1) v(xdut.rblb2) v(xdut.rblb3) v(xdut.rblb4) v(xdut.rblb5) v(xdut.rblb6) v(xdut.rblb7)
@@ -134,7 +135,7 @@ let h10 = v(tenth)[0]
 let tp = v(period)[0]*1e-9
 let supply = v(vdd)[0]
 
-* reads at edge 3 (every dout rises) and at edge 4 (every dout falls), the latest of each event
+* reads at edge 2 (every dout rises) and at edge 3 (every dout falls), the latest of each event
 let c2d = 0
 let t_reg = 0
 let t_az_fall = 0
@@ -149,10 +150,10 @@ let pre_margin = 1
 let enable_margin = 1
 let split = 10
 let peak = 10
-foreach edge 3 4
+foreach edge 2 3
   let from = ($edge + 0.75)*tp
   let to = ($edge + 1.75)*tp
-  if $edge = 3
+  if $edge = 2
     set row = 0
     set sense = rise
     set old = 1
@@ -202,8 +203,8 @@ end
 
 * lead of each gate's inputs on the gate
 * read and write gates: the registered enable against the delayed clock, rising (re at edge 2, we at
-* edge 0) and falling (both at edge 5); row gates: the old row's line falling and the new row's rising
-* against rwl_en, at edges 2 to 4
+* edge 0) and falling (both at edge 4); row gates: the old row's line falling and the new row's rising
+* against rwl_en, at edges 2 and 3
 let lead = 1
 foreach gate 1 2 3 4
   set node = re
@@ -211,7 +212,7 @@ foreach gate 1 2 3 4
   let from = 2.75*tp
   if $gate = 2
     set sense = fall
-    let from = 5.75*tp
+    let from = 4.75*tp
   end
   if $gate = 3
     set node = we
@@ -220,7 +221,7 @@ foreach gate 1 2 3 4
   if $gate = 4
     set node = we
     set sense = fall
-    let from = 5.75*tp
+    let from = 4.75*tp
   end
   meas tran input_at when v(xdut.$node)=$&h td=$&from $sense=1
   meas tran gate_at when v(xdut.xtiming.dt1)=$&h td=$&from rise=1
@@ -228,9 +229,9 @@ foreach gate 1 2 3 4
   let lead = lead + (margin - lead)*(margin lt lead)
 end
 let lead_enables = lead
-foreach edge 2 3 4
+foreach edge 2 3
   let from = ($edge + 0.75)*tp
-  if $edge = 3
+  if $edge = 2
     set new = 0
     set old = 1
   else
@@ -246,12 +247,12 @@ foreach edge 2 3 4
   let lead = lead + (margin - lead)*(margin lt lead)
 end
 
-* port B's predecoder, from addr_b0 changing at the falling edges before edges 2 to 4 to the
+* port B's predecoder, from addr_b0 changing at the falling edges before edges 2 and 3 to the
 * predecoded lines at the access register's inputs
 let predecode = 0
-foreach edge 2 3 4
+foreach edge 2 3
   let from = ($edge + 0.4)*tp
-  if $edge = 3
+  if $edge = 2
     set new = 0
     set old = 1
     set sense = fall
@@ -267,11 +268,11 @@ foreach edge 2 3 4
   let predecode = predecode + (late - pin_at - predecode)*((late - pin_at) gt predecode)
 end
 
-* writes at edge 1 (no read) and edge 3 (with a read): the data's lead on the wordline, and the
+* writes at edge 1 (no read) and edge 2 (with a read): the data's lead on the wordline, and the
 * earliest rise of either write gate, which bounds ctrl's address and data outputs
 let data_lead = 1
 let write_gate = 10
-foreach edge 1 3
+foreach edge 1 2
   let from = ($edge + 0.75)*tp
   let after = ($edge + 1)*tp
   meas tran wde_at trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wde) val=$&h td=$&after rise=1
@@ -283,18 +284,17 @@ foreach edge 1 3
   let write_gate = write_gate + (wwl_en_at - write_gate)*(wwl_en_at lt write_gate)
 end
 
-* write events of edge 3, row 3, and the end of its read
-let from = 3.75*tp
-let after = 4*tp
+* write events of edge 2, row 2, and the end of its read
+let from = 2.75*tp
+let after = 3*tp
 meas tran wde_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wde) val=$&h td=$&after rise=1
-meas tran wwl_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl3) val=$&h td=$&after rise=1
-meas tran wwl_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl3) val=$&h td=$&after fall=1
+meas tran wwl_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl2) val=$&h td=$&after rise=1
+meas tran wwl_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl2) val=$&h td=$&after fall=1
 meas tran wde_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wde) val=$&h td=$&after fall=1
 meas tran rwl_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.rwl0) val=$&h td=$&after fall=1
 meas tran sae_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.sae) val=$&h td=$&after fall=1
 meas tran pre_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.pre_b) val=$&h td=$&after fall=1
 meas tran az_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.az) val=$&h td=$&after rise=1
-let from = 2.75*tp
 meas tran reg trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.re) val=$&h td=$&from rise=1
 meas tran gate trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.xtiming.dt1) val=$&h td=$&from rise=1
 
