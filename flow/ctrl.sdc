@@ -2,12 +2,14 @@
 
 set period 8.0
 
-# Time from the rising edge at clk to the first rise of wwl_en or wde at the slow corner.
-# Provisional: 2.4 ns stands in until the access bench of the rebuilt access gives its figure.
-set write_gate_ns 2.4
+# Time from the rising edge at the macro's clk pin to the first rise of wwl_en or wde at the slow
+# corner: write_gate_ns of the access bench at ss, 1.62 V, -40 C, 2.72 ns, in a write cycle with no
+# read (signoff sim signoff/linebuffer.toml access on commit 91e3aa8)
+set write_gate_ns 2.72
 
-# Keep a_q and d_q settled 0.6 ns ahead of those gates. The decoder bench checks every address
-# with the address leading en by 0.6 ns, and the write driver's data path is shorter.
+# Keep a_q and d_q settled 0.6 ns ahead of those gates. The margin covers the macro's clock buffer
+# ahead of ctrl's clk port, and port A's predecoder (under 0.4 ns at ss) still settles the row
+# gates before wwl_en, which rises about 0.4 ns after wde.
 set write_margin_ns 0.6
 
 # Set-up of the user's sky130_fd_sc_hd__dfxtp_1 in the kit's ss_n40C_1v60 Liberty: 0.48 ns for a
