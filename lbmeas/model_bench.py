@@ -8,9 +8,10 @@ from pathlib import Path
 from lbmeas.model_blocks import (PARAMETERS, ROOT, ModelError, bench_body, characterize, print_figures, read_figures,
                                   run_deck, say, write_figures)
 
-MACRO_EVENTS = ("clock_to_data_ns", "t_reg_ns", "t_pre_rise_ns", "t_az_fall_ns", "t_rwl_ns", "t_rwl_fall_ns",
-                "t_sae_ns", "t_dout_ns")
-MODEL_TERMS = ("model_wordline_rise_ns", "model_wordline_fall_ns", "model_split_mv", "model_split_needed_ns",
+MACRO_EVENTS = ("clock_to_data_ns", "t_re_ns", "t_gate_ns", "t_reg_ns", "t_az_fall_ns", "t_pre_rise_ns",
+                "t_rwl_en_ns", "t_rwl_ns", "t_rwl_fall_ns", "t_sae_ns", "t_dout_ns")
+MODEL_TERMS = ("model_enable_ns", "model_lines_ns", "model_gate_ns", "model_wordline_enable_ns",
+               "model_wordline_rise_ns", "model_wordline_fall_ns", "model_split_mv", "model_split_needed_ns",
                "model_sense_ns", "model_resolution_ns", "model_access_ns")
 
 

@@ -18,10 +18,9 @@ PERIOD_NS = 8.0
 
 # Order of the model's parameters in model/linebuffer.sv
 PARAMETERS = (
-    "VDD_V", "CLOCK_NS", "ADDRESS_CLOCK_NS", "REGISTER_NS", "WORDLINE_ENABLE_NS",
-    "WORDLINE_DISABLE_NS", "DECODE_RISE_NS", "DECODE_FALL_NS", "SENSE_ENABLE_NS",
-    "READ_CURRENT_UA", "BITLINE_FF", "REFERENCE_SPLIT_MV", "RESOLVE_NS", "RESOLVE_TAU_NS",
-    "OUTPUT_NS", "OFFSET_SIGMA_MV",
+    "VDD_V", "CLOCK_NS", "ENABLE_NS", "REGISTER_NS", "GATE_NS", "WORDLINE_ENABLE_NS",
+    "WORDLINE_DISABLE_NS", "ROW_RISE_NS", "ROW_FALL_NS", "HOLD_NS", "READ_CURRENT_UA", "BITLINE_FF",
+    "REFERENCE_SPLIT_MV", "RESOLVE_NS", "RESOLVE_TAU_NS", "OUTPUT_NS", "OFFSET_SIGMA_MV",
 )
 
 
@@ -97,11 +96,41 @@ def row_cells(wordline, name, count=15):
     return "\n".join(lines)
 
 
-# Registers and clock buffers
+def measure(name, trigger, target):
+    """A trig/targ measure, echoed in ns."""
+    return (f"meas tran {name}_s trig {trigger} targ {target}\n"
+            f"let {name}_ns = {name}_s * 1e9\n"
+            f'echo "{name}_ns = $&{name}_ns"')
 
-def registers_deck():
+
+# Column-line loads of the split and offset benches, with the column that those benches hold
+COLUMN_LOADS = """
+* sixteen columns' gate load and drawn wire, and 4 fF from the timing generator:
+* pre_b 4.35 + 1.2 fF a column (three PMOS), az 2.9 + 1.6 fF (two dummies), azb 5.7 + 1.6 fF (two
+* switches), sae 7.0 + 4.1 fF (latch tail and four reset gates)
+cpre_b pre_b vss 93f
+caz az vss 76f
+cazb azb vss 121f
+csae sae vss 182f
+* wde: sixteen write drivers' gates of 6 um (about 10 fF each) and 20 fF of wire
+cwde wde vss 180f
+"""
+
+
+# Access register and its clock buffer
+
+# Port B's predecoded lines ahead of the register and after it
+LINES = [f"b_{stage}{name}{index}" for stage in ("d", "") for name in ("low", "high") for index in range(4)]
+
+
+def register_deck():
+    lines = []
+    for level, sense in ((1, "rise"), (0, "fall")):
+        for edge, line in ((2, f"b_low{level}"), (3, f"b_low{1 - level}")):
+            lines.append(measure(f"line{edge}_{sense}", f"v(clk_buf) val=$&h rise={edge}",
+                                 f"v({line}) val=$&h td={8 * edge - 6.1}n {sense}=1"))
     return SUPPLIES + f"""
-* clock edges at 2, 10 and 18 ns; ren_b and addr_b0 rise at 6 ns and fall at 14 ns
+* clock edges at 2, 10 and 18 ns; ren_b, wen_a and addr_b0 rise at 6 ns and fall at 14 ns
 vclk clk_in 0 pulse(0 {{vdd}} 1.95n 100p 100p 3.9n 8n)
 vrst rst_in 0 pwl(0 0 1n 0 1.1n {{vdd}})
 vstep step_in 0 pwl(0 0 6n 0 6.1n {{vdd}} 14n {{vdd}} 14.1n 0)
@@ -109,102 +138,94 @@ vlow low_in 0 0
 xbuf_clk clk_in vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 xbuf_rst rst_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
 xbuf_ren step_in vss vss vdd_bench vdd_bench ren_b sky130_fd_sc_hd__buf_2
+xbuf_wen step_in vss vss vdd_bench vdd_bench wen_a sky130_fd_sc_hd__buf_2
 xbuf_b0 step_in vss vss vdd_bench vdd_bench addr_b0 sky130_fd_sc_hd__buf_2
 xbuf_low low_in vss vss vdd_bench vdd_bench low sky130_fd_sc_hd__buf_2
 
-xclkbuf_addr clk vss vss vdd vdd clk_addr sky130_fd_sc_hd__clkbuf_4
+* the clock pin's other load: ctrl's clock buffer, with ctrl's 26 register clocks (about 1 fF
+* each) and 12 fF of wire
 xclkbuf_ctrl clk vss vss vdd vdd clk_ctrl sky130_fd_sc_hd__clkbuf_4
-xctrl clk_addr clk_ctrl rst_n low low low low low {" ".join(["low"] * 16)}
-+ ren_b addr_b0 low low low we re {ports("a_q", 4)} {ports("d_q", 16)} {ports("b_q", 4)} collision vdd vss ctrl
+cclk_ctrl clk_ctrl vss 38f
 
-* next stages: the timing generator and both decoders
-xtiming clk_ctrl re we rst_n pre_b az azb rwl_en sae wde wwl_en vdd vss timing_gen
-xdecoder_a {ports("a_q", 4)} wwl_en {ports("wwl", 16)} vdd vss row_decoder
-xdecoder_b {ports("b_q", 4)} rwl_en {ports("rwl", 16)} vdd vss row_decoder
+xpredecoder addr_b0 low low low {ports("b_dlow", 4)} {ports("b_dhigh", 4)} vdd vss predecoder
+xaccess clk rst_n {ports("b_dlow", 4)} {ports("b_dhigh", 4)} ren_b wen_a
++ clk_buf {ports("b_low", 4)} {ports("b_high", 4)} re we vdd vss access_register
 
+* next stages: the timing generator and port B's row driver
+xtiming clk_buf re we rst_n pre_b az azb rwl_en sae wde wwl_en vdd vss timing_gen
+xrow {ports("b_low", 4)} {ports("b_high", 4)} rwl_en {ports("rwl", 16)} vdd vss row_driver
+{COLUMN_LOADS}
 * wires of the macro
-cwire_clk clk vss 4f
-cwire_clk_addr clk_addr vss 6f
-cwire_clk_ctrl clk_ctrl vss 12f
+cwire_clk clk vss 8f
+cwire_clk_buf clk_buf vss 4f
 cwire_re re vss 4f
 cwire_we we vss 4f
-{chr(10).join(f"cwire_b_q{index} b_q{index} vss 4f" for index in range(4))}
-{chr(10).join(f"cwire_a_q{index} a_q{index} vss 4f" for index in range(4))}
+{chr(10).join(f"cwire_{line} {line} vss 4f" for line in LINES)}
+cwire_rwl_en rwl_en vss 6f
+cwire_wwl_en wwl_en vss 6f
 
 .tran 10p 22n 0 50p
 .control
-save v(half) v(clk) v(clk_addr) v(clk_ctrl) v(re) v(b_q0)
+save v(half) v(clk) v(clk_buf) v(re) v(b_low0) v(b_low1) v(xtiming.dt1)
 run
 let h = v(half)[0]
-meas tran clock_s trig v(clk) val=$&h rise=2 targ v(clk_ctrl) val=$&h rise=2
-meas tran address_clock_s trig v(clk) val=$&h rise=2 targ v(clk_addr) val=$&h rise=2
-meas tran enable_s trig v(clk_ctrl) val=$&h rise=2 targ v(re) val=$&h rise=1
-meas tran address_rise_s trig v(clk_addr) val=$&h rise=2 targ v(b_q0) val=$&h rise=1
-meas tran address_fall_s trig v(clk_addr) val=$&h rise=3 targ v(b_q0) val=$&h fall=1
-let clock_ns = clock_s * 1e9
-let address_clock_ns = address_clock_s * 1e9
-let enable_ns = enable_s * 1e9
-let address_rise_ns = address_rise_s * 1e9
-let address_fall_ns = address_fall_s * 1e9
-echo "clock_ns = $&clock_ns"
-echo "address_clock_ns = $&address_clock_ns"
-echo "enable_ns = $&enable_ns"
-echo "address_rise_ns = $&address_rise_ns"
-echo "address_fall_ns = $&address_fall_ns"
+{measure("clock", "v(clk) val=$&h rise=2", "v(clk_buf) val=$&h rise=2")}
+{measure("enable", "v(clk_buf) val=$&h rise=2", "v(re) val=$&h rise=1")}
+{measure("gate", "v(clk_buf) val=$&h rise=2", "v(xtiming.dt1) val=$&h rise=2")}
+{chr(10).join(lines)}
 .endc
 """
 
 
-# Timing generator
+# Timing generator from the read gate on, and the row driver with its row
 
+# Column deck events, after the delayed clock opens the read gate
 TIMING_EVENTS = {
     "azb_rise": ("azb", "rise"), "az_fall": ("az", "fall"), "pre_rise": ("pre_b", "rise"),
-    "wordline_enable": ("rwl_en", "rise"), "wordline_disable": ("rwl_en", "fall"),
+    "wordline_enable": ("rwl_en", "rise"), "wordline_rise": ("rwl", "rise"),
+    "wordline_disable": ("rwl_en", "fall"), "wordline_fall": ("rwl", "fall"),
     "sense_enable": ("sae", "rise"), "sense_disable": ("sae", "fall"), "pre_fall": ("pre_b", "fall"),
     "az_rise": ("az", "rise"), "azb_fall": ("azb", "fall"),
 }
 
 
-def timing_deck():
-    measures = []
-    for event, (node, sense) in TIMING_EVENTS.items():
-        measures.append(f"meas tran {event}_s trig v(clk_ctrl) val=$&h rise=2 targ v({node}) val=$&h td=9.9n {sense}=1")
-        measures.append(f"let {event}_ns = {event}_s * 1e9")
-        measures.append(f'echo "{event}_ns = $&{event}_ns"')
+def gate_deck():
+    measures = [measure(event, "v(xtiming.dt1) val=$&h rise=2", f"v({node}) val=$&h td=9.9n {sense}=1")
+                for event, (node, sense) in TIMING_EVENTS.items()]
     return SUPPLIES + f"""
-* clock edges at 2 and 10 ns through the macro's clock buffer, enables registered high
+* clock edges at 2 and 10 ns, enables and row 0's lines high from the start
 vclk clk_in 0 pulse(0 {{vdd}} 1.95n 100p 100p 3.9n 8n)
 vrst rst_in 0 pwl(0 0 1n 0 1.1n {{vdd}})
 vhigh high_in 0 pwl(0 0 0.5n 0 0.6n {{vdd}})
 vlow low_in 0 0
-xbuf_clk clk_in vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
-xclkbuf_ctrl clk vss vss vdd vdd clk_ctrl sky130_fd_sc_hd__clkbuf_4
+* A clkbuf_4 stands in for the access register's clock buffer. The figures start at the delayed
+* clock, whose own delay the register deck measures behind the real buffer.
+xbuf_clk clk_in vss vss vdd_bench vdd_bench clk_buf sky130_fd_sc_hd__clkbuf_4
 xbuf_rst rst_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
 xbuf_re high_in vss vss vdd_bench vdd_bench re sky130_fd_sc_hd__buf_2
 xbuf_we high_in vss vss vdd_bench vdd_bench we sky130_fd_sc_hd__buf_2
+xbuf_select high_in vss vss vdd_bench vdd_bench select sky130_fd_sc_hd__buf_2
 xbuf_low low_in vss vss vdd_bench vdd_bench low sky130_fd_sc_hd__buf_2
+* the access register's ten register clocks (about 5 fF each), 60 um of wire there and 20 um here
+cclk_buf clk_buf vss 66f
 
-xtiming clk_ctrl re we rst_n pre_b az azb rwl_en sae wde wwl_en vdd vss timing_gen
+xtiming clk_buf re we rst_n pre_b az azb rwl_en sae wde wwl_en vdd vss timing_gen
 
-* next stages: both decoders, and the sixteen columns as capacitance
-xdecoder_a low low low low wwl_en {ports("wwl", 16)} vdd vss row_decoder
-xdecoder_b low low low low rwl_en {ports("rwl", 16)} vdd vss row_decoder
-* clock: 12 fF of wire and the clock pins of the 31 registers (1.0 fF each)
-cclk_ctrl clk_ctrl vss 43f
-* 4 fF of wire from the generator, then sixteen columns of gate and drawn wire each:
-* pre_b 4.35 + 1.2 fF, az 2.9 + 1.6 fF, azb 5.7 + 1.6 fF, sae 7.0 + 4.1 fF
-cpre_b pre_b vss 93f
-caz az vss 76f
-cazb azb vss 121f
-csae sae vss 182f
-* wde: 20 fF of wire and sixteen write drivers' gates of 3 um (about 5 fF each)
-cwde wde vss 100f
+* port B's row driver on row 0, port A's on no row
+xrow select low low low select low low low rwl_en rwl {ports("unused_b", 15)} vdd vss row_driver
+xrow_a low low low low low low low low wwl_en {ports("unused_a", 16)} vdd vss row_driver
+* the row's 16 drawn cells
+{row_cells("rwl", "row", 16)}
+{COLUMN_LOADS}
+* wires of the macro
+cwire_re re vss 4f
+cwire_we we vss 4f
 cwire_rwl_en rwl_en vss 6f
 cwire_wwl_en wwl_en vss 6f
 
 .tran 10p 20n 0 50p
 .control
-save v(half) v(clk_ctrl) v(azb) v(az) v(pre_b) v(rwl_en) v(sae)
+save v(half) v(xtiming.dt1) v(azb) v(az) v(pre_b) v(rwl_en) v(rwl) v(sae)
 run
 let h = v(half)[0]
 {chr(10).join(measures)}
@@ -212,76 +233,55 @@ let h = v(half)[0]
 """
 
 
-# Read decoder and wordline
-
-def decoder_deck():
-    return SUPPLIES + f"""
-* wordline enable high from 2 to 3 ns, row 0 addressed
-ven en_in 0 pwl(0 0 2n 0 2.1n {{vdd}} 3n {{vdd}} 3.1n 0)
-vlow low_in 0 0
-xbuf_en en_in vss vss vdd_bench vdd_bench en sky130_fd_sc_hd__clkbuf_4
-xbuf_low low_in vss vss vdd_bench vdd_bench low sky130_fd_sc_hd__buf_2
-xdecoder low low low low en rwl {ports("unused", 15)} vdd vss row_decoder
-* 30 um of wire from the timing generator
-cwire_en en vss 6f
-
-* the row's 16 drawn cells
-{row_cells("rwl", "row", 16)}
-
-.tran 5p 5n 0 20p
-.control
-save v(half) v(en) v(rwl)
-run
-let h = v(half)[0]
-meas tran rise_s trig v(en) val=$&h rise=1 targ v(rwl) val=$&h rise=1
-meas tran fall_s trig v(en) val=$&h fall=1 targ v(rwl) val=$&h fall=1
-let decode_rise_ns = rise_s * 1e9
-let decode_fall_ns = fall_s * 1e9
-echo "decode_rise_ns = $&decode_rise_ns"
-echo "decode_fall_ns = $&decode_fall_ns"
-.endc
-"""
-
-
 # Read column with its bitlines
 
-COLUMN_LINES = ("pre_b", "az", "azb", "sae", "wl_one", "wl_zero")
+COLUMN_LINES = ("pre_b", "az", "azb", "sae", "rwl_en")
 # Each read names its cell and the share of the cell's current that reaches the bitline. The
 # last two reads return the rest to the falling bitline, for a smaller split in the same window.
 READS = (("one", 1.0), ("zero", 1.0), ("one", 0.25), ("zero", 0.25))
 READ_START_NS = 2.0
+# Row lines change this long before each read, while rwl_en is low
+SELECT_LEAD_NS = 3.0
+
+
+def pwl(name, start, edges):
+    points = [(0.0, start)]
+    for time, level in edges:
+        points += [(time - 0.05, 1 - level), (time + 0.05, level)]
+    text = " ".join(f"{time:.4f}n {{{level}*vdd}}" for time, level in points)
+    return f"v{name}_in {name}_in 0 pwl({text})"
 
 
 def column_edges(timing, shift, calibrate=False):
-    """PWL corners of each control line's bench input over the four reads.
+    """PWL sources of each control line's bench input over the four reads, and of the row lines.
 
     A read at base time b follows the timing generator's own events. shift holds each line's
-    buffer delay by edge, taken from
-    a first run, so that the buffered edges land on the events. That first run (calibrate)
-    holds each wordline for 1 ns at least, since a short pulse through the buffer may never
-    reach half of vdd.
+    buffer delay by edge, taken from a first run, so that the buffered edges land on the events.
+    That first run (calibrate) holds rwl_en for 1 ns at least, since a short pulse through the
+    buffer and the row driver may never take the wordline to half of vdd.
     """
     edges = {line: [] for line in COLUMN_LINES}
-    on = timing["wordline_fall"] - timing["wordline_rise"]
+    on = timing["wordline_disable"] - timing["wordline_enable"]
     if calibrate:
         on = max(on, 1.0)
+    selects = {"one": [], "zero": []}
     for index, (cell, reaching) in enumerate(READS):
         base = READ_START_NS + PERIOD_NS * index
         edges["pre_b"] += [(base + timing["pre_rise"], 1), (base + timing["pre_fall"], 0)]
         edges["az"] += [(base + timing["az_fall"], 0), (base + timing["az_rise"], 1)]
         edges["azb"] += [(base + timing["azb_rise"], 1), (base + timing["azb_fall"], 0)]
         edges["sae"] += [(base + timing["sense_enable"], 1), (base + timing["sense_disable"], 0)]
-        rise = base + timing["wordline_rise"]
-        edges[f"wl_{cell}"] += [(rise, 1), (rise + on, 0)]
-    start = {"pre_b": 0, "az": 1, "azb": 0, "sae": 0, "wl_one": 0, "wl_zero": 0}
-    sources = []
-    for line in COLUMN_LINES:
-        points = [(0.0, start[line])]
-        for time, level in edges[line]:
-            moved = time - shift.get((line, level), 0.0)
-            points += [(moved - 0.05, 1 - level), (moved + 0.05, level)]
-        text = " ".join(f"{time:.4f}n {{{level}*vdd}}" for time, level in points)
-        sources.append(f"v{line}_in {line}_in 0 pwl({text})")
+        rise = base + timing["wordline_enable"]
+        edges["rwl_en"] += [(rise, 1), (rise + on, 0)]
+        if index:
+            previous = READS[index - 1][0]
+            if previous != cell:
+                selects[previous].append((base - SELECT_LEAD_NS, 0))
+                selects[cell].append((base - SELECT_LEAD_NS, 1))
+    start = {"pre_b": 0, "az": 1, "azb": 0, "sae": 0, "rwl_en": 0}
+    sources = [pwl(line, start[line], [(time - shift.get((line, level), 0.0), level) for time, level in edges[line]])
+               for line in COLUMN_LINES]
+    sources += [pwl(f"select_{cell}", int(cell == READS[0][0]), selects[cell]) for cell in selects]
     return "\n".join(sources)
 
 
@@ -326,8 +326,8 @@ def column_deck(timing, shift, flat, calibrate=False):
         ]
         measures += rows
 
-    # The first run needs only the first edges of each line, the second wordline's in the second read
-    stop = READ_START_NS + PERIOD_NS * (2 if calibrate else len(READS))
+    # The first run needs only the first read's edges
+    stop = READ_START_NS + PERIOD_NS * (1 if calibrate else len(READS))
     share = 1 - READS[-1][1]
     returns = "\n".join(
         f"hsense_{cell}_{side} sensed_{cell}_{side} 0 vsense_{cell}_{side} 1k\n"
@@ -341,6 +341,7 @@ def column_deck(timing, shift, flat, calibrate=False):
 ireference vdd ibias 10u
 vlow low_in 0 0
 vrst rst_in 0 pwl(0 0 0.5n 0 0.6n {{vdd}})
+vhigh high_in 0 pwl(0 0 0.2n 0 0.3n {{vdd}})
 xbuf_rst rst_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
 xbuf_low low_in vss vss vdd_bench vdd_bench low sky130_fd_sc_hd__buf_2
 
@@ -350,14 +351,23 @@ xbuf_pre pre_b_in vss vss vdd_bench vdd_bench pre_b sky130_fd_sc_hd__clkbuf_16
 xbuf_az az_in vss vss vdd_bench vdd_bench az sky130_fd_sc_hd__clkbuf_16
 xbuf_azb azb_in vss vss vdd_bench vdd_bench azb sky130_fd_sc_hd__clkbuf_16
 xbuf_sae sae_in vss vss vdd_bench vdd_bench sae sky130_fd_sc_hd__clkbuf_16
-* a buf_2 is about the size of the decoder's wordline driver
-xbuf_wl_one wl_one_in vss vss vdd_bench vdd_bench wl_one sky130_fd_sc_hd__buf_2
-xbuf_wl_zero wl_zero_in vss vss vdd_bench vdd_bench wl_zero sky130_fd_sc_hd__buf_2
 * the other 15 columns' gate load and wire, and 4 fF from the generator
 cpre_b pre_b vss 88f
 caz az vss 71f
 cazb azb vss 114f
 csae sae vss 171f
+
+* row driver on rows 0 (wl_one) and 1 (wl_zero), its enable from a clkbuf_16 in place of the
+* timing generator's driver, as in the decoder bench
+xbuf_rwl_en rwl_en_in vss vss vdd_bench vdd_bench rwl_en sky130_fd_sc_hd__clkbuf_16
+xbuf_select_one select_one_in vss vss vdd_bench vdd_bench select_one sky130_fd_sc_hd__buf_2
+xbuf_select_zero select_zero_in vss vss vdd_bench vdd_bench select_zero sky130_fd_sc_hd__buf_2
+xbuf_high high_in vss vss vdd_bench vdd_bench high sky130_fd_sc_hd__buf_2
+xrow select_one select_zero low low high low low low rwl_en wl_one wl_zero {ports("unused", 14)} vdd vss row_driver
+cwire_rwl_en rwl_en vss 6f
+cwire_select_one select_one vss 4f
+cwire_select_zero select_zero vss 4f
+cwire_high high vss 4f
 
 * column under test, its bias, and the output flop's D pin
 xcolumn rbl rblb pre_b az azb sae rst_n dout vbn vdd vss read_column
@@ -391,7 +401,7 @@ vreturn return 0 pwl(0 0 {returned:.3f}n 0 {returned + 0.1:.3f}n 1)
 .tran 5p {stop}n 0 50p
 .control
 save v(half) v(rbl) v(rblb) v(sae) v(dout) v({latch}sa_n) v({latch}sa_p) v({latch}outp) v({latch}outn)
-save i(vsense_one_t) i(vsense_one_c) i(vsense_zero_t) i(vsense_zero_c)
+save i(vsense_one_t) i(vsense_one_c) i(vsense_zero_t) i(vsense_zero_c) v(wl_one) v(wl_zero)
 {chr(10).join(f"save v({line}) v({line}_in)" for line in COLUMN_LINES)}
 run
 let h = v(half)[0]
@@ -517,33 +527,30 @@ def characterize(folder):
     figures = {"VDD_V": float(os.environ["SIGNOFF_VDD"])}
     extra = {}
 
-    registers = run_deck(folder, "registers", registers_deck(),
-                         ("clock_ns", "address_clock_ns", "enable_ns", "address_rise_ns", "address_fall_ns"), header)
-    positive(registers, "registers", *registers)
-    figures["CLOCK_NS"] = registers["clock_ns"]
-    figures["ADDRESS_CLOCK_NS"] = registers["address_clock_ns"]
-    figures["REGISTER_NS"] = max(registers["address_rise_ns"], registers["address_fall_ns"])
-    extra["enable_ns"] = registers["enable_ns"]
+    line_names = tuple(f"line{edge}_{sense}_ns" for sense in ("rise", "fall") for edge in (2, 3))
+    register = run_deck(folder, "register", register_deck(), ("clock_ns", "enable_ns", "gate_ns", *line_names), header)
+    positive(register, "register", *register)
+    figures["CLOCK_NS"] = register["clock_ns"]
+    figures["ENABLE_NS"] = register["enable_ns"]
+    figures["REGISTER_NS"] = max(register[name] for name in line_names)
+    figures["GATE_NS"] = register["gate_ns"]
 
-    timing = run_deck(folder, "timing", timing_deck(), tuple(f"{event}_ns" for event in TIMING_EVENTS), header)
-    positive(timing, "timing", *timing)
-    figures["WORDLINE_ENABLE_NS"] = timing["wordline_enable_ns"]
-    figures["WORDLINE_DISABLE_NS"] = timing["wordline_disable_ns"]
-    figures["SENSE_ENABLE_NS"] = timing["sense_enable_ns"]
+    gate = run_deck(folder, "gate", gate_deck(), tuple(f"{event}_ns" for event in TIMING_EVENTS), header)
+    positive(gate, "gate", *gate)
+    events = {event: gate[f"{event}_ns"] for event in TIMING_EVENTS}
+    figures["WORDLINE_ENABLE_NS"] = events["wordline_enable"]
+    figures["WORDLINE_DISABLE_NS"] = events["wordline_disable"]
+    figures["ROW_RISE_NS"] = events["wordline_rise"] - events["wordline_enable"]
+    figures["ROW_FALL_NS"] = events["wordline_fall"] - events["wordline_disable"]
+    figures["HOLD_NS"] = events["sense_enable"] - events["wordline_fall"]
+    positive(figures, "gate", "ROW_RISE_NS", "ROW_FALL_NS", "HOLD_NS")
+    on = events["wordline_fall"] - events["wordline_rise"]
+    if on <= 0.05:
+        raise ModelError(f"the read wordline is at half of vdd for {on:.3f} ns at most, "
+                         "so the column deck has no read to measure")
 
-    decoder = run_deck(folder, "decoder", decoder_deck(), ("decode_rise_ns", "decode_fall_ns"), header)
-    positive(decoder, "decoder", *decoder)
-    figures["DECODE_RISE_NS"] = decoder["decode_rise_ns"]
-    figures["DECODE_FALL_NS"] = decoder["decode_fall_ns"]
-
-    # Column events after the clk_ctrl edge; a second run takes out the bench buffers' delays
-    events = {event: timing[f"{event}_ns"] for event in TIMING_EVENTS}
-    events["wordline_rise"] = timing["wordline_enable_ns"] + decoder["decode_rise_ns"]
-    events["wordline_fall"] = timing["wordline_disable_ns"] + decoder["decode_fall_ns"]
+    # Column events after the read gate opens; a second run takes out the bench buffers' delays
     lags = [f"lag_{line}_{level}_ns" for line in COLUMN_LINES for level in (1, 0)]
-    if events["wordline_fall"] - events["wordline_rise"] <= 0.05:
-        raise ModelError(f"the read wordline is at half of vdd for {events['wordline_fall'] - events['wordline_rise']:.3f} ns "
-                         "at most, so the column deck has no read to measure")
     names = list(lags)
     for index, (cell, reaching) in enumerate(READS):
         names += [f"{name}{index}_ns" for name in ("sae", "decision", "dout")]
@@ -560,9 +567,7 @@ def characterize(folder):
             if key != "cell":
                 extra[f"column_read{index}_{key}"] = value
 
-    on = events["wordline_fall"] - events["wordline_rise"]
-    hold = events["sense_enable"] - events["wordline_fall"]
-    sigma, details = offset_sigma(folder, header, on, hold)
+    sigma, details = offset_sigma(folder, header, on, figures["HOLD_NS"])
     figures["OFFSET_SIGMA_MV"] = sigma
     extra.update(details)
 

@@ -6,13 +6,14 @@ module access_tb;
 
     parameter real VDD_V               = -1.0;
     parameter real CLOCK_NS            = -1.0;
-    parameter real ADDRESS_CLOCK_NS    = -1.0;
+    parameter real ENABLE_NS           = -1.0;
     parameter real REGISTER_NS         = -1.0;
+    parameter real GATE_NS             = -1.0;
     parameter real WORDLINE_ENABLE_NS  = -1.0;
     parameter real WORDLINE_DISABLE_NS = -1.0;
-    parameter real DECODE_RISE_NS      = -1.0;
-    parameter real DECODE_FALL_NS      = -1.0;
-    parameter real SENSE_ENABLE_NS     = -1.0;
+    parameter real ROW_RISE_NS         = -1.0;
+    parameter real ROW_FALL_NS         = -1.0;
+    parameter real HOLD_NS             = -1.0;
     parameter real READ_CURRENT_UA     = -1.0;
     parameter real BITLINE_FF          = -1.0;
     parameter real REFERENCE_SPLIT_MV  = -1.0;
@@ -33,11 +34,10 @@ module access_tb;
     logic        collision;
 
     linebuffer #(
-        .VDD_V(VDD_V), .CLOCK_NS(CLOCK_NS), .ADDRESS_CLOCK_NS(ADDRESS_CLOCK_NS),
-        .REGISTER_NS(REGISTER_NS), .WORDLINE_ENABLE_NS(WORDLINE_ENABLE_NS),
-        .WORDLINE_DISABLE_NS(WORDLINE_DISABLE_NS), .DECODE_RISE_NS(DECODE_RISE_NS),
-        .DECODE_FALL_NS(DECODE_FALL_NS), .SENSE_ENABLE_NS(SENSE_ENABLE_NS),
-        .READ_CURRENT_UA(READ_CURRENT_UA), .BITLINE_FF(BITLINE_FF),
+        .VDD_V(VDD_V), .CLOCK_NS(CLOCK_NS), .ENABLE_NS(ENABLE_NS), .REGISTER_NS(REGISTER_NS),
+        .GATE_NS(GATE_NS), .WORDLINE_ENABLE_NS(WORDLINE_ENABLE_NS),
+        .WORDLINE_DISABLE_NS(WORDLINE_DISABLE_NS), .ROW_RISE_NS(ROW_RISE_NS), .ROW_FALL_NS(ROW_FALL_NS),
+        .HOLD_NS(HOLD_NS), .READ_CURRENT_UA(READ_CURRENT_UA), .BITLINE_FF(BITLINE_FF),
         .REFERENCE_SPLIT_MV(REFERENCE_SPLIT_MV), .RESOLVE_NS(RESOLVE_NS),
         .RESOLVE_TAU_NS(RESOLVE_TAU_NS), .OUTPUT_NS(OUTPUT_NS), .OFFSET_SIGMA_MV(OFFSET_SIGMA_MV)
     ) dut (.*);

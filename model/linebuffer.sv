@@ -6,14 +6,15 @@ module linebuffer #(
     // Corner figures, measured by the block decks of the model bench. A figure left at -1 stops
     // the simulation, so a run never goes on with an unmeasured term.
     parameter real VDD_V               = -1.0,
-    parameter real CLOCK_NS            = -1.0,  // clk pin to clk_ctrl
-    parameter real ADDRESS_CLOCK_NS    = -1.0,  // clk pin to clk_addr
-    parameter real REGISTER_NS         = -1.0,  // register clock to b_q and re
-    parameter real WORDLINE_ENABLE_NS  = -1.0,  // clk_ctrl to rwl_en rising
-    parameter real WORDLINE_DISABLE_NS = -1.0,  // clk_ctrl to rwl_en falling
-    parameter real DECODE_RISE_NS      = -1.0,  // rwl_en to rwl rising
-    parameter real DECODE_FALL_NS      = -1.0,  // rwl_en to rwl falling
-    parameter real SENSE_ENABLE_NS     = -1.0,  // clk_ctrl to sae rising
+    parameter real CLOCK_NS            = -1.0,  // clk pin to clk_buf
+    parameter real ENABLE_NS           = -1.0,  // clk_buf to re rising
+    parameter real REGISTER_NS         = -1.0,  // clk_buf to port B's predecoded lines
+    parameter real GATE_NS             = -1.0,  // clk_buf to the delayed clock that opens the read gate
+    parameter real WORDLINE_ENABLE_NS  = -1.0,  // read gate to rwl_en rising
+    parameter real WORDLINE_DISABLE_NS = -1.0,  // read gate to rwl_en falling
+    parameter real ROW_RISE_NS         = -1.0,  // rwl_en to rwl rising
+    parameter real ROW_FALL_NS         = -1.0,  // rwl_en to rwl falling
+    parameter real HOLD_NS             = -1.0,  // rwl falling to sae rising, the preamplifier's settling
     parameter real READ_CURRENT_UA     = -1.0,  // selected cell, bitlines at the precharge level
     parameter real BITLINE_FF          = -1.0,  // one read bitline with its 16 cells and column
     parameter real REFERENCE_SPLIT_MV  = -1.0,  // split of the column deck's nominal read
@@ -38,12 +39,15 @@ module linebuffer #(
 );
 
     // Read path, from the clock pin
-    localparam real WORDLINE_RISE_NS =
-        ((CLOCK_NS + WORDLINE_ENABLE_NS) > (ADDRESS_CLOCK_NS + REGISTER_NS)
-            ? CLOCK_NS + WORDLINE_ENABLE_NS : ADDRESS_CLOCK_NS + REGISTER_NS) + DECODE_RISE_NS;
-    localparam real WORDLINE_FALL_NS = CLOCK_NS + WORDLINE_DISABLE_NS + DECODE_FALL_NS;
+    // The read gate opens on the later of the delayed clock and re, and the row driver waits for
+    // the later of rwl_en and its lines.
+    localparam real GATE_OPEN_NS     = CLOCK_NS + (GATE_NS > ENABLE_NS ? GATE_NS : ENABLE_NS);
+    localparam real WORDLINE_EN_NS   = GATE_OPEN_NS + WORDLINE_ENABLE_NS;
+    localparam real LINES_NS         = CLOCK_NS + REGISTER_NS;
+    localparam real WORDLINE_RISE_NS = (WORDLINE_EN_NS > LINES_NS ? WORDLINE_EN_NS : LINES_NS) + ROW_RISE_NS;
+    localparam real WORDLINE_FALL_NS = GATE_OPEN_NS + WORDLINE_DISABLE_NS + ROW_FALL_NS;
     localparam real WORDLINE_ON_NS   = WORDLINE_FALL_NS - WORDLINE_RISE_NS;
-    localparam real SENSE_NS         = CLOCK_NS + SENSE_ENABLE_NS;
+    localparam real SENSE_NS         = WORDLINE_FALL_NS + HOLD_NS;
 
     // Split held on the bitlines once the wordline falls: I t / C, in mV
     localparam real SPLIT_RAMP_MV    = WORDLINE_ON_NS > 0 ? 1000.0 * READ_CURRENT_UA * WORDLINE_ON_NS / BITLINE_FF : 0.0;
@@ -93,15 +97,17 @@ module linebuffer #(
 
     // Refuse unmeasured figures
     initial begin
-        if (VDD_V <= 0 || CLOCK_NS <= 0 || ADDRESS_CLOCK_NS <= 0 || REGISTER_NS <= 0
-            || WORDLINE_ENABLE_NS <= 0 || WORDLINE_DISABLE_NS <= 0 || DECODE_RISE_NS <= 0
-            || DECODE_FALL_NS <= 0 || SENSE_ENABLE_NS <= 0 || READ_CURRENT_UA <= 0
-            || BITLINE_FF <= 0 || REFERENCE_SPLIT_MV <= 0 || RESOLVE_NS <= 0
-            || RESOLVE_TAU_NS < 0 || OUTPUT_NS <= 0 || OFFSET_SIGMA_MV <= 0)
+        if (VDD_V <= 0 || CLOCK_NS <= 0 || ENABLE_NS <= 0 || REGISTER_NS <= 0 || GATE_NS <= 0
+            || WORDLINE_ENABLE_NS <= 0 || WORDLINE_DISABLE_NS <= 0 || ROW_RISE_NS <= 0
+            || ROW_FALL_NS <= 0 || HOLD_NS <= 0 || READ_CURRENT_UA <= 0 || BITLINE_FF <= 0
+            || REFERENCE_SPLIT_MV <= 0 || RESOLVE_NS <= 0 || RESOLVE_TAU_NS < 0 || OUTPUT_NS <= 0
+            || OFFSET_SIGMA_MV <= 0)
             $fatal(1, "linebuffer model: a corner figure was not given");
-        if (SENSE_NS <= WORDLINE_FALL_NS)
-            $fatal(1, "linebuffer model: sae rises before the read wordline falls");
         if ($test$plusargs("terms")) begin
+            $display("model_enable_ns = %0.4f", CLOCK_NS + ENABLE_NS);
+            $display("model_lines_ns = %0.4f", LINES_NS);
+            $display("model_gate_ns = %0.4f", GATE_OPEN_NS);
+            $display("model_wordline_enable_ns = %0.4f", WORDLINE_EN_NS);
             $display("model_wordline_rise_ns = %0.4f", WORDLINE_RISE_NS);
             $display("model_wordline_fall_ns = %0.4f", WORDLINE_FALL_NS);
             $display("model_split_mv = %0.2f", SPLIT_MV);

@@ -1,17 +1,38 @@
 import math
+import re
 
 import pytest
 
 from lbmeas import model_blocks
 from lbmeas.model_bench import run_model
-from lbmeas.model_blocks import ModelError, column_figures, mismatch_header, read_figures, wordline_gain
+from lbmeas.model_blocks import (READS, ModelError, column_edges, column_figures, mismatch_header, read_figures,
+                                 wordline_gain)
 
 FIGURES = {
-    "VDD_V": 1.62, "CLOCK_NS": 0.25, "ADDRESS_CLOCK_NS": 0.2, "REGISTER_NS": 0.45,
-    "WORDLINE_ENABLE_NS": 1.3, "WORDLINE_DISABLE_NS": 1.8, "DECODE_RISE_NS": 0.3, "DECODE_FALL_NS": 0.3,
-    "SENSE_ENABLE_NS": 2.7, "READ_CURRENT_UA": 40.0, "BITLINE_FF": 40.0, "REFERENCE_SPLIT_MV": 500.0,
+    "VDD_V": 1.62, "CLOCK_NS": 0.15, "ENABLE_NS": 0.2, "REGISTER_NS": 0.3, "GATE_NS": 0.4,
+    "WORDLINE_ENABLE_NS": 0.5, "WORDLINE_DISABLE_NS": 0.9, "ROW_RISE_NS": 0.2, "ROW_FALL_NS": 0.2,
+    "HOLD_NS": 0.6, "READ_CURRENT_UA": 40.0, "BITLINE_FF": 40.0, "REFERENCE_SPLIT_MV": 500.0,
     "RESOLVE_NS": 0.3, "RESOLVE_TAU_NS": 0.1, "OUTPUT_NS": 0.5, "OFFSET_SIGMA_MV": 3.0,
 }
+TESTBENCHES = ("model/access_tb.sv", "tb/linebuffer_tb.sv", "tb/reset_tb.sv")
+EVENTS = {
+    "azb_rise": 0.15, "az_fall": 0.2, "pre_rise": 0.12, "wordline_enable": 0.45, "wordline_rise": 0.57,
+    "wordline_disable": 0.65, "wordline_fall": 0.78, "sense_enable": 1.3, "sense_disable": 2.05,
+    "pre_fall": 2.07, "az_rise": 2.4, "azb_fall": 2.3,
+}
+
+
+def declared(path, default="-1.0"):
+    """The real parameters of a SystemVerilog file that default to the given value, in order."""
+    text = (model_blocks.ROOT / path).read_text()
+    return re.findall(rf"parameter real (\w+)\s*=\s*{re.escape(default)}\b", text)
+
+
+def pwl_points(text, name):
+    """Corners of one PWL source of a column deck, as (ns, level) pairs."""
+    match = re.search(rf"^v{name}_in {name}_in 0 pwl\((.*)\)$", text, re.M)
+    values = re.findall(r"([0-9.]+)n \{(\d)\*vdd\}", match.group(1))
+    return [(float(time), int(level)) for time, level in values]
 
 
 def column_run(first_slower=True):
@@ -88,11 +109,33 @@ def test_mismatch_header(tmp_path):
 
 def test_model_access_adds_its_terms(tmp_path):
     terms = run_model(tmp_path, FIGURES)
-    on = (1.8 + 0.3) - (1.3 + 0.3)
-    split = 1000 * 40.0 * on / 40.0
+    opened = 0.15 + 0.4
+    rise = opened + 0.5 + 0.2
+    fall = opened + 0.9 + 0.2
+    split = 1000 * 40.0 * (fall - rise) / 40.0
     resolution = 0.3 + 0.1 * math.log(500 / split)
+    assert terms["model_gate_ns"] == pytest.approx(opened, abs=1e-3)
+    assert terms["model_wordline_rise_ns"] == pytest.approx(rise, abs=1e-3)
+    assert terms["model_wordline_fall_ns"] == pytest.approx(fall, abs=1e-3)
+    assert terms["model_sense_ns"] == pytest.approx(fall + 0.6, abs=1e-3)
     assert terms["model_split_mv"] == pytest.approx(split, abs=0.01)
-    assert terms["model_access_ns"] == pytest.approx(0.25 + 2.7 + resolution + 0.5, abs=2e-3)
+    assert terms["model_access_ns"] == pytest.approx(fall + 0.6 + resolution + 0.5, abs=2e-3)
+
+
+def test_model_gate_waits_for_a_late_enable(tmp_path):
+    early = run_model(tmp_path, FIGURES)
+    late = run_model(tmp_path, dict(FIGURES, ENABLE_NS=0.6))
+    assert late["model_gate_ns"] == pytest.approx(early["model_gate_ns"] + 0.2, abs=1e-3)
+    assert late["model_split_mv"] == pytest.approx(early["model_split_mv"], abs=0.01)
+    assert late["model_access_ns"] == pytest.approx(early["model_access_ns"] + 0.2, abs=2e-3)
+
+
+def test_model_wordline_waits_for_late_lines(tmp_path):
+    terms = run_model(tmp_path, dict(FIGURES, REGISTER_NS=1.1))
+    rise = 0.15 + 1.1 + 0.2
+    fall = 0.15 + 0.4 + 0.9 + 0.2
+    assert terms["model_wordline_rise_ns"] == pytest.approx(rise, abs=1e-3)
+    assert terms["model_split_mv"] == pytest.approx(1000 * 40.0 * (fall - rise) / 40.0, abs=0.01)
 
 
 def test_model_refuses_a_missing_figure(tmp_path):
@@ -108,7 +151,37 @@ def test_model_reads_x_below_the_residual_offset(tmp_path):
 
 
 def test_parameters_match_the_model():
-    text = (model_blocks.ROOT / "model" / "linebuffer.sv").read_text()
-    assert set(model_blocks.PARAMETERS) <= set(name for name in FIGURES)
-    for name in model_blocks.PARAMETERS:
-        assert f"parameter real {name}" in text
+    assert declared("model/linebuffer.sv") == list(model_blocks.PARAMETERS)
+    assert set(model_blocks.PARAMETERS) == set(FIGURES)
+
+
+def test_testbenches_take_the_model_parameters():
+    for path in TESTBENCHES:
+        assert declared(path) == list(model_blocks.PARAMETERS), path
+
+
+def test_column_edges_follow_the_events():
+    shift = {("rwl_en", 1): 0.14, ("rwl_en", 0): 0.15}
+    text = column_edges(EVENTS, shift)
+    points = pwl_points(text, "rwl_en")
+    rises = [time - 0.05 for time, level in points[2::2] if level == 1]
+    falls = [time - 0.05 for time, level in points[2::2] if level == 0]
+    assert len(rises) == len(falls) == len(READS)
+    assert rises[0] == pytest.approx(2.0 + 0.45 - 0.14)
+    assert falls[0] - rises[0] == pytest.approx(0.65 - 0.45 - 0.15 + 0.14)
+
+
+def test_column_calibration_holds_the_enable():
+    points = pwl_points(column_edges(EVENTS, {}, calibrate=True), "rwl_en")
+    assert points[4][0] - points[2][0] == pytest.approx(1.0)
+
+
+def test_column_rows_change_between_reads():
+    text = column_edges(EVENTS, {})
+    for cell in ("one", "zero"):
+        points = pwl_points(text, f"select_{cell}")
+        assert points[0] == (0.0, int(cell == READS[0][0]))
+        for index, (read_cell, _) in enumerate(READS):
+            at = 2.0 + model_blocks.PERIOD_NS * index + EVENTS["wordline_enable"]
+            level = [value for time, value in points if time <= at][-1]
+            assert level == int(read_cell == cell)
