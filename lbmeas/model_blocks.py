@@ -236,6 +236,9 @@ let h = v(half)[0]
 # Read column with its bitlines
 
 COLUMN_LINES = ("pre_b", "az", "azb", "sae", "rwl_en")
+# Each line's lag is taken to the node whose timing the column needs. rwl_en is placed by the first
+# read's wordline, so that the window comes out as the gate deck's, whatever the stand-in's edges.
+LAG_NODES = {"rwl_en": "wl_one"}
 # Each read names its cell and the share of the cell's current that reaches the bitline. The
 # last two reads return the rest to the falling bitline, for a smaller split in the same window.
 READS = (("one", 1.0), ("zero", 1.0), ("one", 0.25), ("zero", 0.25))
@@ -252,18 +255,14 @@ def pwl(name, start, edges):
     return f"v{name}_in {name}_in 0 pwl({text})"
 
 
-def column_edges(timing, shift, calibrate=False):
+def column_edges(timing, shift):
     """PWL sources of each control line's bench input over the four reads, and of the row lines.
 
-    A read at base time b follows the timing generator's own events. shift holds each line's
-    buffer delay by edge, taken from a first run, so that the buffered edges land on the events.
-    That first run (calibrate) holds rwl_en for 1 ns at least, since a short pulse through the
-    buffer and the row driver may never take the wordline to half of vdd.
+    A read at base time b follows the gate deck's own events. shift holds each line's lag by
+    edge, taken from a first run with the same edges, so that the buffered edges land on the
+    events.
     """
     edges = {line: [] for line in COLUMN_LINES}
-    on = timing["wordline_disable"] - timing["wordline_enable"]
-    if calibrate:
-        on = max(on, 1.0)
     selects = {"one": [], "zero": []}
     for index, (cell, reaching) in enumerate(READS):
         base = READ_START_NS + PERIOD_NS * index
@@ -271,8 +270,7 @@ def column_edges(timing, shift, calibrate=False):
         edges["az"] += [(base + timing["az_fall"], 0), (base + timing["az_rise"], 1)]
         edges["azb"] += [(base + timing["azb_rise"], 1), (base + timing["azb_fall"], 0)]
         edges["sae"] += [(base + timing["sense_enable"], 1), (base + timing["sense_disable"], 0)]
-        rise = base + timing["wordline_enable"]
-        edges["rwl_en"] += [(rise, 1), (rise + on, 0)]
+        edges["rwl_en"] += [(base + timing["wordline_rise"], 1), (base + timing["wordline_fall"], 0)]
         if index:
             previous = READS[index - 1][0]
             if previous != cell:
@@ -289,13 +287,11 @@ def column_deck(timing, shift, flat, calibrate=False):
     latch = "xcolumn.xsense_xcore_" if flat else "xcolumn.xsense.xcore."
     measures = []
 
-    # buffer delay of each line at its first two edges
+    # lag of each line at its first two edges
     for line in COLUMN_LINES:
         for level, sense in ((1, "rise"), (0, "fall")):
-            name = f"lag_{line}_{level}"
-            measures.append(f"meas tran {name}_s trig v({line}_in) val=$&h {sense}=1 targ v({line}) val=$&h {sense}=1")
-            measures.append(f"let {name}_ns = {name}_s * 1e9")
-            measures.append(f'echo "{name}_ns = $&{name}_ns"')
+            measures.append(measure(f"lag_{line}_{level}", f"v({line}_in) val=$&h {sense}=1",
+                                    f"v({LAG_NODES.get(line, line)}) val=$&h {sense}=1"))
 
     # events and levels of each read
     for index, (cell, reaching) in enumerate(READS if not calibrate else ()):
@@ -346,7 +342,7 @@ xbuf_rst rst_in vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
 xbuf_low low_in vss vss vdd_bench vdd_bench low sky130_fd_sc_hd__buf_2
 
 * control lines from bench buffers, placed at the timing generator's events
-{column_edges(timing, shift, calibrate)}
+{column_edges(timing, shift)}
 xbuf_pre pre_b_in vss vss vdd_bench vdd_bench pre_b sky130_fd_sc_hd__clkbuf_16
 xbuf_az az_in vss vss vdd_bench vdd_bench az sky130_fd_sc_hd__clkbuf_16
 xbuf_azb azb_in vss vss vdd_bench vdd_bench azb sky130_fd_sc_hd__clkbuf_16

@@ -161,19 +161,15 @@ def test_testbenches_take_the_model_parameters():
 
 
 def test_column_edges_follow_the_events():
-    shift = {("rwl_en", 1): 0.14, ("rwl_en", 0): 0.15}
+    shift = {("rwl_en", 1): 0.28, ("rwl_en", 0): 0.30, ("sae", 1): 0.17}
     text = column_edges(EVENTS, shift)
     points = pwl_points(text, "rwl_en")
     rises = [time - 0.05 for time, level in points[2::2] if level == 1]
     falls = [time - 0.05 for time, level in points[2::2] if level == 0]
     assert len(rises) == len(falls) == len(READS)
-    assert rises[0] == pytest.approx(2.0 + 0.45 - 0.14)
-    assert falls[0] - rises[0] == pytest.approx(0.65 - 0.45 - 0.15 + 0.14)
-
-
-def test_column_calibration_holds_the_enable():
-    points = pwl_points(column_edges(EVENTS, {}, calibrate=True), "rwl_en")
-    assert points[4][0] - points[2][0] == pytest.approx(1.0)
+    assert rises[0] == pytest.approx(2.0 + 0.57 - 0.28)
+    assert falls[0] - rises[0] == pytest.approx(0.78 - 0.57 - 0.30 + 0.28)
+    assert pwl_points(text, "sae")[2][0] - 0.05 == pytest.approx(2.0 + 1.3 - 0.17)
 
 
 def test_column_rows_change_between_reads():
