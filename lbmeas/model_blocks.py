@@ -146,6 +146,9 @@ xbuf_low low_in vss vss vdd_bench vdd_bench low sky130_fd_sc_hd__buf_2
 * each) and 12 fF of wire
 xclkbuf_ctrl clk vss vss vdd vdd clk_ctrl sky130_fd_sc_hd__clkbuf_4
 cclk_ctrl clk_ctrl vss 38f
+* the sixteen output flops that sample dout_b, on the bench clock as in the access bench
+{chr(10).join(f"xflop{index} clk low vss vss vdd_bench vdd_bench flop_q{index} sky130_fd_sc_hd__dfxtp_1"
+              for index in range(16))}
 
 xpredecoder addr_b0 low low low {ports("b_dlow", 4)} {ports("b_dhigh", 4)} vdd vss predecoder
 xaccess clk rst_n {ports("b_dlow", 4)} {ports("b_dhigh", 4)} ren_b wen_a
