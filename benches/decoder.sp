@@ -1,6 +1,7 @@
 * Row decoder walk over every address, both ports
 
 .include ../spice/predecoder.spice
+.include ../spice/access_register.spice
 .include ../spice/row_driver.spice
 
 .param step=3n
@@ -24,6 +25,9 @@ vaddr_b2 addr_b2_src 0 pulse({vdd} 0 {4*step+0.1n} 50p 50p {4*step-50p} {8*step}
 vaddr_b3 addr_b3_src 0 pulse({vdd} 0 {8*step+0.1n} 50p 50p {8*step-50p} {16*step})
 vclk clk_src 0 pulse(0 {vdd} 0.7n 50p 50p {step/2-50p} {step})
 vrst rst_src 0 {vdd}
+* read and write enables of the access register, held high
+vread read_src 0 {vdd}
+vwrite write_src 0 {vdd}
 ven_a en_a_src 0 pulse(0 {vdd} 2n 20p 20p {en_width} {step})
 ven_b en_b_src 0 pulse(0 {vdd} 2n 20p 20p {en_width} {step})
 
@@ -37,6 +41,9 @@ xbuf_addr_b1 addr_b1_src vss vss vdd_bench vdd_bench addr_b1 sky130_fd_sc_hd__bu
 xbuf_addr_b2 addr_b2_src vss vss vdd_bench vdd_bench addr_b2 sky130_fd_sc_hd__buf_2
 xbuf_addr_b3 addr_b3_src vss vss vdd_bench vdd_bench addr_b3 sky130_fd_sc_hd__buf_2
 xbuf_rst rst_src vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+xbuf_ren read_src vss vss vdd_bench vdd_bench ren_b sky130_fd_sc_hd__buf_2
+xbuf_wen write_src vss vss vdd_bench vdd_bench wen_a sky130_fd_sc_hd__buf_2
+xbuf_clk clk_src vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 
 * Wordline enables
 * A clkbuf_16 stands in for the timing generator's driver of each enable, and the wordline
@@ -56,17 +63,24 @@ xrow_a low_a0 low_a1 low_a2 low_a3 high_a0 high_a1 high_a2 high_a3 en_a
 xpredecoder_b addr_b0 addr_b1 addr_b2 addr_b3 d_low_b0 d_low_b1 d_low_b2 d_low_b3
 + d_high_b0 d_high_b1 d_high_b2 d_high_b3 vdd vss predecoder
 
-* ---- port B registers: kit cells until access_register replaces this group ----
-xclkbuf_b clk_src vss vss vdd vdd clk_b sky130_fd_sc_hd__clkbuf_4
-xreg_low_b0 clk_b d_low_b0 rst_n vss vss vdd vdd low_b0 sky130_fd_sc_hd__dfrtp_1
-xreg_low_b1 clk_b d_low_b1 rst_n vss vss vdd vdd low_b1 sky130_fd_sc_hd__dfrtp_1
-xreg_low_b2 clk_b d_low_b2 rst_n vss vss vdd vdd low_b2 sky130_fd_sc_hd__dfrtp_1
-xreg_low_b3 clk_b d_low_b3 rst_n vss vss vdd vdd low_b3 sky130_fd_sc_hd__dfrtp_1
-xreg_high_b0 clk_b d_high_b0 rst_n vss vss vdd vdd high_b0 sky130_fd_sc_hd__dfrtp_1
-xreg_high_b1 clk_b d_high_b1 rst_n vss vss vdd vdd high_b1 sky130_fd_sc_hd__dfrtp_1
-xreg_high_b2 clk_b d_high_b2 rst_n vss vss vdd vdd high_b2 sky130_fd_sc_hd__dfrtp_1
-xreg_high_b3 clk_b d_high_b3 rst_n vss vss vdd vdd high_b3 sky130_fd_sc_hd__dfrtp_1
-* ---- end of port B registers ----
+xaccess clk rst_n d_low_b0 d_low_b1 d_low_b2 d_low_b3 d_high_b0 d_high_b1 d_high_b2 d_high_b3
++ ren_b wen_a clk_buf low_b0 low_b1 low_b2 low_b3 high_b0 high_b1 high_b2 high_b3 re we vdd vss
++ access_register
+
+* Loads of the macro on the clock and the access register
+* The clock pin also feeds ctrl's clkbuf_4. The timing generator's gates on clk_buf, re and we
+* stand as inverters of the same widths.
+xclkbuf_ctrl clk vss vss vdd vdd clk_ctrl sky130_fd_sc_hd__clkbuf_4
+xload_clk_buf_n clk_buf_load clk_buf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_clk_buf_p clk_buf_load clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xload_re_n re_load re vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xload_re_p re_load re vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xload_we_n we_load we vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xload_we_p we_load we vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cwire_clk clk vss 8f
+cwire_clk_buf clk_buf vss 4f
+cwire_re re vss 4f
+cwire_we we vss 4f
 
 xrow_b low_b0 low_b1 low_b2 low_b3 high_b0 high_b1 high_b2 high_b3 en_b
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss row_driver
@@ -142,7 +156,7 @@ xload_rwl14 rwl14 bitline vss wordline_load wire=25.95f
 xload_rwl15 rwl15 bitline vss wordline_load wire=25.95f
 
 .control
-save vdd clk_b en_a en_b addr_a0 addr_a1 addr_a2 addr_a3 addr_b0 addr_b1 addr_b2 addr_b3
+save vdd clk clk_buf en_a en_b addr_a0 addr_a1 addr_a2 addr_a3 addr_b0 addr_b1 addr_b2 addr_b3
 + low_a0 low_a1 low_a2 low_a3 high_a0 high_a1 high_a2 high_a3
 + d_low_b0 d_low_b1 d_low_b2 d_low_b3 d_high_b0 d_high_b1 d_high_b2 d_high_b3
 + low_b0 low_b1 low_b2 low_b3 high_b0 high_b1 high_b2 high_b3
@@ -296,8 +310,8 @@ while k < 16
   let k = k + 1
 end
 
-* Registered lines of port B: from the clock at the registers until each line that changes is
-* within 10% of its rail, and from then until en_b rises, so that no row opens on a stale line
+* Registered lines of port B: from the clock pin until each line that changes is within 10% of
+* its rail, and from then until en_b rises, so that no row opens on a stale line
 let settle = 0
 let margin = 1
 set lines = ( low_b0 low_b1 low_b2 low_b3 high_b0 high_b1 high_b2 high_b3 )
@@ -306,7 +320,7 @@ while k < 16
   let start = k * step
   let before = start + 0.5e-9
   let after = start + 1.9e-9
-  meas tran clock_at when v(clk_b)=$&half rise=1 td=$&start
+  meas tran clock_at when v(clk)=$&half rise=1 td=$&start
   meas tran en_at when v(en_b)=$&half rise=1 td=$&start
   foreach name $lines
     meas tran value_before find v($name) at=$&before
