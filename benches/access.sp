@@ -15,6 +15,9 @@
 .include ../spice/linebuffer.spice
 
 .param period_ns=8
+* The first edge comes half a cycle after the reset is released, and the reset is released
+* 0.5 ns into the run, so the run starts start_ns ahead of the pattern's own time base.
+.param start_ns={0.5*period_ns-0.5}
 
 * KLU solves the matrix of the whole macro about 2.5 times faster than the default solver. Its
 * operating point needs the 1 TOhm shunt on every node, which moves a floating net under the idle
@@ -31,33 +34,34 @@ ireference vdd ibias 10u
 vhalf half 0 {vdd/2}
 vtenth tenth 0 {vdd/10}
 vperiod period 0 {period_ns}
+vstart start 0 {start_ns}
 
 * clock, edge e at (e+1) periods
-vclk clk_in 0 pulse(0 {vdd} {period_ns*1n-50p} 100p 100p {period_ns*0.5n-100p} {period_ns*1n})
+vclk clk_in 0 pulse(0 {vdd} {(period_ns-start_ns)*1n-50p} 100p 100p {period_ns*0.5n-100p} {period_ns*1n})
 xbuf_clk clk_in vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 
 * Sequence, inputs change at the falling edges:
 * reset until edge 0; write row 0 with ones (edge 0) and row 1 with zeros (edge 1); read row 0
 * (edge 2, every dout rises from its reset value) and row 1 (edge 3, every dout falls) while rows 2
 * and 3 are written; edge 4 neither reads nor writes, so that both registered enables fall.
-vrst rst_in 0 pwl(0 0 {0.5*period_ns*1n} 0 {0.5*period_ns*1n+100p} {vdd})
-vwen wen_in 0 pwl(0 0 {0.5*period_ns*1n} 0 {0.5*period_ns*1n+100p} {vdd} {4.5*period_ns*1n} {vdd}
-+ {4.5*period_ns*1n+100p} 0)
-vren ren_in 0 pwl(0 0 {2.5*period_ns*1n} 0 {2.5*period_ns*1n+100p} {vdd} {4.5*period_ns*1n} {vdd}
-+ {4.5*period_ns*1n+100p} 0)
+vrst rst_in 0 pwl(0 0 {(0.5*period_ns-start_ns)*1n} 0 {(0.5*period_ns-start_ns)*1n+100p} {vdd})
+vwen wen_in 0 pwl(0 0 {(0.5*period_ns-start_ns)*1n} 0 {(0.5*period_ns-start_ns)*1n+100p} {vdd} {(4.5*period_ns-start_ns)*1n} {vdd}
++ {(4.5*period_ns-start_ns)*1n+100p} 0)
+vren ren_in 0 pwl(0 0 {(2.5*period_ns-start_ns)*1n} 0 {(2.5*period_ns-start_ns)*1n+100p} {vdd} {(4.5*period_ns-start_ns)*1n} {vdd}
++ {(4.5*period_ns-start_ns)*1n+100p} 0)
 * addr_a 0, 1, 2, 3 at edges 0 to 3
-va0 a0_in 0 pwl(0 0 {1.5*period_ns*1n} 0 {1.5*period_ns*1n+100p} {vdd} {2.5*period_ns*1n} {vdd}
-+ {2.5*period_ns*1n+100p} 0 {3.5*period_ns*1n} 0 {3.5*period_ns*1n+100p} {vdd})
-va1 a1_in 0 pwl(0 0 {2.5*period_ns*1n} 0 {2.5*period_ns*1n+100p} {vdd})
+va0 a0_in 0 pwl(0 0 {(1.5*period_ns-start_ns)*1n} 0 {(1.5*period_ns-start_ns)*1n+100p} {vdd} {(2.5*period_ns-start_ns)*1n} {vdd}
++ {(2.5*period_ns-start_ns)*1n+100p} 0 {(3.5*period_ns-start_ns)*1n} 0 {(3.5*period_ns-start_ns)*1n+100p} {vdd})
+va1 a1_in 0 pwl(0 0 {(2.5*period_ns-start_ns)*1n} 0 {(2.5*period_ns-start_ns)*1n+100p} {vdd})
 va2 a2_in 0 0
 va3 a3_in 0 0
 * din ones at edges 0 and 2
-vdin din_in 0 pwl(0 0 {0.5*period_ns*1n} 0 {0.5*period_ns*1n+100p} {vdd} {1.5*period_ns*1n} {vdd}
-+ {1.5*period_ns*1n+100p} 0 {2.5*period_ns*1n} 0 {2.5*period_ns*1n+100p} {vdd}
-+ {3.5*period_ns*1n} {vdd} {3.5*period_ns*1n+100p} 0)
+vdin din_in 0 pwl(0 0 {(0.5*period_ns-start_ns)*1n} 0 {(0.5*period_ns-start_ns)*1n+100p} {vdd} {(1.5*period_ns-start_ns)*1n} {vdd}
++ {(1.5*period_ns-start_ns)*1n+100p} 0 {(2.5*period_ns-start_ns)*1n} 0 {(2.5*period_ns-start_ns)*1n+100p} {vdd}
++ {(3.5*period_ns-start_ns)*1n} {vdd} {(3.5*period_ns-start_ns)*1n+100p} 0)
 * addr_b 1, 1, 0, 1 at edges 0 to 3
-vb0 b0_in 0 pwl(0 {vdd} {2.5*period_ns*1n} {vdd} {2.5*period_ns*1n+100p} 0 {3.5*period_ns*1n} 0
-+ {3.5*period_ns*1n+100p} {vdd})
+vb0 b0_in 0 pwl(0 {vdd} {(2.5*period_ns-start_ns)*1n} {vdd} {(2.5*period_ns-start_ns)*1n+100p} 0 {(3.5*period_ns-start_ns)*1n} 0
++ {(3.5*period_ns-start_ns)*1n+100p} {vdd})
 vb1 b1_in 0 0
 
 * input buffers
@@ -115,10 +119,10 @@ xflop15 clk dout_b15 vss vss vdd_bench vdd_bench q15 sky130_fd_sc_hd__dfxtp_1
 
 * A 50 ps step keeps each event within about 15 ps of a 25 ps step's, where 100 ps moved
 * clock-to-data by 40 ps.
-.tran 50p {5*period_ns*1n+1.5n} 0 50p
+.tran 50p {(5*period_ns-start_ns)*1n+1.5n} 0 50p
 
 .control
-save v(clk) v(half) v(tenth) v(period) v(vdd) v(xdut.re) v(xdut.we) v(xdut.az) v(xdut.pre_b) v(xdut.sae)
+save v(clk) v(half) v(tenth) v(period) v(start) v(vdd) v(xdut.re) v(xdut.we) v(xdut.az) v(xdut.pre_b) v(xdut.sae)
 + v(xdut.wde) v(xdut.rwl_en) v(xdut.wwl_en) v(xdut.xtiming.dt1) v(xdut.b_low0) v(xdut.b_low1)
 + v(addr_b0) v(xdut.b_dlow0) v(xdut.b_dlow1)
 + v(xdut.rwl0) v(xdut.rwl1) v(xdut.wwl1) v(xdut.wwl2)
@@ -133,6 +137,7 @@ run
 let h = v(half)[0]
 let h10 = v(tenth)[0]
 let tp = v(period)[0]*1e-9
+let t0 = v(start)[0]*1e-9
 let supply = v(vdd)[0]
 
 * reads at edge 2 (every dout rises) and at edge 3 (every dout falls), the latest of each event
@@ -151,8 +156,8 @@ let enable_margin = 1
 let split = 10
 let peak = 10
 foreach edge 2 3
-  let from = ($edge + 0.75)*tp
-  let to = ($edge + 1.75)*tp
+  let from = ($edge + 0.75)*tp - t0
+  let to = ($edge + 1.75)*tp - t0
   if $edge = 2
     set row = 0
     set sense = rise
@@ -209,19 +214,19 @@ let lead = 1
 foreach gate 1 2 3 4
   set node = re
   set sense = rise
-  let from = 2.75*tp
+  let from = 2.75*tp - t0
   if $gate = 2
     set sense = fall
-    let from = 4.75*tp
+    let from = 4.75*tp - t0
   end
   if $gate = 3
     set node = we
-    let from = 0.75*tp
+    let from = 0.75*tp - t0
   end
   if $gate = 4
     set node = we
     set sense = fall
-    let from = 4.75*tp
+    let from = 4.75*tp - t0
   end
   meas tran input_at when v(xdut.$node)=$&h td=$&from $sense=1
   meas tran gate_at when v(xdut.xtiming.dt1)=$&h td=$&from rise=1
@@ -230,7 +235,7 @@ foreach gate 1 2 3 4
 end
 let lead_enables = lead
 foreach edge 2 3
-  let from = ($edge + 0.75)*tp
+  let from = ($edge + 0.75)*tp - t0
   if $edge = 2
     set new = 0
     set old = 1
@@ -251,7 +256,7 @@ end
 * predecoded lines at the access register's inputs
 let predecode = 0
 foreach edge 2 3
-  let from = ($edge + 0.4)*tp
+  let from = ($edge + 0.4)*tp - t0
   if $edge = 2
     set new = 0
     set old = 1
@@ -273,8 +278,8 @@ end
 let data_lead = 1
 let write_gate = 10
 foreach edge 1 2
-  let from = ($edge + 0.75)*tp
-  let after = ($edge + 1)*tp
+  let from = ($edge + 0.75)*tp - t0
+  let after = ($edge + 1)*tp - t0
   meas tran wde_at trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wde) val=$&h td=$&after rise=1
   meas tran wwl_at trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl$edge) val=$&h td=$&after rise=1
   meas tran wwl_en_at trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl_en) val=$&h td=$&after rise=1
@@ -285,8 +290,8 @@ foreach edge 1 2
 end
 
 * write events of edge 2, row 2, and the end of its read
-let from = 2.75*tp
-let after = 3*tp
+let from = 2.75*tp - t0
+let after = 3*tp - t0
 meas tran wde_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wde) val=$&h td=$&after rise=1
 meas tran wwl_rise trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl2) val=$&h td=$&after rise=1
 meas tran wwl_fall trig v(clk) val=$&h td=$&from rise=1 targ v(xdut.wwl2) val=$&h td=$&after fall=1

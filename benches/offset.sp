@@ -141,8 +141,10 @@ let expand = 2.7e-3
 * reads lean about 1 mV toward the stored bit in each polarity at tt, ff and sf
 let lean = 1e-3
 let tsecond = second_edge
-let tdecide = second_edge + 5e-9
-let tstop = second_edge + 5.2e-9
+* dout_b follows the edge within about 3.2 ns at ss (clock_to_data); 4 ns leaves a slow decision
+* 0.8 ns more, and each step runs 7% shorter
+let tdecide = second_edge + 4e-9
+let tstop = second_edge + 4.2e-9
 let taz = second_edge - 0.1e-9
 let gain_window = 30e-3
 

@@ -35,11 +35,14 @@ xbuf_clk clk_in vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 * Sequence, inputs change at the falling edges:
 * write row 0 with 0xa5c3 (edge 0), write row 7 with 0x5a3c and read row 0 (edge 1), start a write of
 * 0xffff to row 7 (edge 2), read row 0 (edge 5) and row 7 (edge 6).
-* Reset falls in the middle of the write wordline pulse of edge 2 and rises at 44 ns. The wordline
-* pulse moves with the supply, so the reset time is chosen by it: 1.62 V for the slow, sf and fs
-* corners, 1.8 V for typical and 1.98 V for fast.
-.param reset_at={24n + (vdd < 1.7 ? 4.2n : (vdd > 1.9 ? 2.1n : 2.9n))}
-vrst rst_in 0 pwl(0 0 4n 0 4.1n {vdd} {reset_at} {vdd} {reset_at+100p} 0 44n 0 44.1n {vdd})
+* Reset falls inside the write wordline pulse of edge 2 and rises at 44 ns. The pulse lies between
+* 2.7 and 5.1 ns after the edge over the corners, and ss and fs share their supply and temperature,
+* so the pulse itself starts the reset: once wwl7 has passed half of vdd after 24 ns, 1 mA charges
+* 1 pF, and reset falls as that node passes 0.1 to 0.2 V.
+bstart 0 started i = {1m} * (v(xdut.wwl7) > {0.5*vdd} ? 1 : 0) * (time > 24n ? 1 : 0) * (time < 40n ? 1 : 0)
+cstarted started 0 1p
+brst rst_in 0 v = {vdd} * min(max((time - 4n)/100p, 0), 1)
++ * (1 - min(max((v(started) - 0.1)/0.1, 0), 1) * (1 - min(max((time - 44n)/100p, 0), 1)))
 vwen wen_in 0 pwl(0 0 4n 0 4.1n {vdd} 28n {vdd} 28.1n 0)
 vren ren_in 0 pwl(0 0 12n 0 12.1n {vdd} 20n {vdd} 20.1n 0 44n 0 44.1n {vdd} 60n {vdd} 60.1n 0)
 va0 a0_in 0 pwl(0 0 12n 0 12.1n {vdd} 28n {vdd} 28.1n 0)
@@ -180,6 +183,8 @@ meas tran reset_fall when v(rst_n)=$&h fall=1
 meas tran wwl_at_reset find v(xdut.wwl7) when v(rst_n)=$&h fall=1
 let reset_after_wwl_ns = (reset_fall - wwl_rise)*1e9
 let wwl_at_reset = wwl_at_reset/(2*h)
+* a reset that misses the pulse does not cut the write it is meant to cut, so it counts as an error
+let reset_errors = reset_errors + (wwl_at_reset lt 0.5)
 
 echo "reset_errors = $&reset_errors"
 echo "reset_after_wwl_ns = $&reset_after_wwl_ns"

@@ -133,8 +133,10 @@ let nsteps = 8
 let narrow = 4e-3
 let expand = 4e-3
 let tsecond = second_edge
-let tdecide = second_edge + 5e-9
-let tstop = second_edge + 5.2e-9
+* dout_b follows the edge within about 3.2 ns at ss (clock_to_data); 4 ns leaves a slow decision
+* 0.8 ns more, and each step runs 7% shorter
+let tdecide = second_edge + 4e-9
+let tstop = second_edge + 4.2e-9
 
 * results and search state, kept outside the plots of the runs
 let need0 = 0

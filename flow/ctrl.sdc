@@ -3,9 +3,10 @@
 set period 8.0
 
 # Time from the rising edge at the macro's clk pin to the first rise of wwl_en or wde at the slow
-# corner: write_gate_ns of the access bench at ss, 1.62 V, -40 C, 2.72 ns, in a write cycle with no
-# read (signoff sim signoff/linebuffer.toml access on commit 91e3aa8)
-set write_gate_ns 2.72
+# corner: write_gate_ns of the access bench at ss, 1.62 V, -40 C, 2.68 ns, in a write cycle with no
+# read (signoff sim signoff/linebuffer.toml access --corner ss, on the timing generator whose write
+# chain has 0.42 um PMOS; 2.82 ns at 85 C)
+set write_gate_ns 2.68
 
 # Keep a_q and d_q settled 0.6 ns ahead of those gates. The margin covers the macro's clock buffer
 # ahead of ctrl's clk port, and port A's predecoder (under 0.4 ns at ss) still settles the row

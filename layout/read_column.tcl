@@ -8,7 +8,7 @@ set equ_w 0.5;     set equ_l 0.15
 # Preamplifier
 set in_n_w 6;      set in_n_l 0.3;    set in_n_nf 2
 set in_p_w 6;      set in_p_l 0.3;    set in_p_nf 2
-set tail_w 4.6;    set tail_l 0.5;    set tail_nf 1
+set tail_w 4.4;    set tail_l 0.5;    set tail_nf 1
 set load_l 26
 
 # Auxiliary pair

@@ -38,9 +38,10 @@ cwire_rst_n rst_n vss 12f
 * Transmission-gate master and slave. The master opens while ck is low, the slave while ck is high.
 .subckt access_flop d ck rst_n q vdd vss
 
-* local clock complement, wide enough to open the slave's PMOS within 60 ps of ck at ss
-xckn_n ckn ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xckn_p ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* local clock complement, minimum width: ten of them hang on clk_buf, so each um here adds ten to
+* the clock's load, and every gate input still leads its gate by 0.1 ns or more (register_lead)
+xckn_n ckn ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xckn_p ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * master gate
 xmg_n d ckn m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -12,8 +12,9 @@ xcore rbl rblb az azb sae rst_n dout vbn vdd vss auxp auxn auxp auxn sense_amp_c
 * even two-finger sizes for a common-centroid layout, wide enough for gm/Id near 17 at ff
 xin_n outn rbl tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xin_p outp rblb tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-* 2.3x the bias diode's width, about 26 uA at tt with its higher drain voltage
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78
+* 2.2x the bias diode's width, about 25 uA at tt with its higher drain voltage; at 4.6 um the
+* mirror gave about 1.1 uA more in each column, 32 uW over sixteen, where power had no room left
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * loads
 * 26.8 kOhm typical: about 0.5 V drop at ff, the most that keeps the input pair
