@@ -494,6 +494,12 @@ then both at vdd, so the write wordline only reads the row it is about to
 write, and the checkerboard writes correctly at every corner. This is still
 short of the plan's order.
 
+The rebuilt access starts the write wordline's window from a copy of wde two gates
+behind it, so wwl now rises 0.32 ns (ff) to 0.61 ns (ss, -40 C) after wde (row
+write_data_to_wordline, ``signoff sim signoff/linebuffer.toml access`` on commit
+91e3aa8).
+
+
 Split on a short wordline
 -------------------------
 
@@ -642,6 +648,11 @@ row needed (next note) lightened sae and the latch nodes, and took it to
 on the commit that drew it). The remaining time sits in the hold that ff needs
 for its gain at sae and in the wiring of the drawn output logic (q and qb alone
 cost 0.1 ns at ss). The row stays open in ``signoff/pending``.
+
+The rebuilt access of the notes below meets the row: 3.11 ns at -40 C and
+3.14 ns at 85 C (same run as "The rebuilt access"), so the row has left the
+pending list.
+
 
 Power on the extracted cells
 ----------------------------
@@ -800,6 +811,14 @@ of set-up and 0.35 ns of hold, and its outputs to the first half of the cycle.
 A routed ctrl with a tree in the macro would need the timing generator's first
 stage lengthened by the tree's delay. That is not built.
 
+The rebuilt access removes this race. ren_b, wen_a and port B's predecoded
+address are registered at transistor level in access_register, on the clock
+buffer that also starts the timing generator, and ctrl's registers now feed
+only port A's predecoder, the write drivers and the collision flag. Their
+budget comes from the access bench (``flow/ctrl.sdc``), and the flow signs them
+off.
+
+
 Column deck of the model bench
 ------------------------------
 
@@ -835,7 +854,19 @@ driver (0.42 um) kept the wordline below half of vdd for the whole pulse at
 ss (its 50% rise took 1.01 ns against a 0.48 ns enable), so the read was lost
 rather than slowed; the half-width driver is the one planted. clock_to_data
 already fails without the fault (3.80 ns), so signoff cannot count the fault
-as caught, and it stands in the pending list until that row is met.
+as caught, and it stood in the pending list until that row was met.
+
+With the rebuilt access clock_to_data has its margin, and the fault no longer
+fails it: at ss, -40 C on commit dc9ddc9 the macro's clock-to-data is 3.077 ns
+with the fault against 3.082 ns without it, because the later wordline also
+ends later and sae is timed from its end. What the weak driver does show is a
+wordline that no longer reaches vdd: its peak is 0.921 of vdd with the fault
+against 1.036 without it, and the split at sae 270 against 549 mV (``signoff
+sim signoff/linebuffer.toml access --corner ss --at temp=-40`` on a copy of
+that commit with the patch applied, and without it). The fault is therefore
+aimed at the row wordline_level_cold, the wordline's peak at ss, -40 C, where
+the driver is slowest; the same measure at 85 C is the row wordline_level_hot,
+and at the other corners the row wordline_level.
 
 Operating point of the model's column deck
 ------------------------------------------
@@ -873,3 +904,456 @@ brought it under the budget:
 
 CI on commit eb471b3 then took 190 CPU-minutes (190.4 in the benches' own
 runs) and 46 minutes on 8 cores.
+
+Clock-to-data budget before the rebuild
+---------------------------------------
+
+Before the access was changed, the access bench was given one figure for each
+term of the plan's clock-to-data budget and the smallest split at sae over both
+reads (``signoff sim signoff/linebuffer.toml access --corner ss`` on commit
+17103e0, drawn bitcell and read column extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Plan (ns)
+     - ss, -40 C (ns)
+     - ss, 85 C (ns)
+   * - clk pin to the registers' outputs
+     - 0.5
+     - 0.738
+     - 0.701
+   * - to rwl 50%
+     - 0.6
+     - 1.265
+     - 1.152
+   * - rwl 50% to sae 50%
+     - 0.9
+     - 1.092
+     - 1.110
+   * - sae to dout_b 50%
+     - 0.6
+     - 0.693
+     - 0.729
+   * - Drawing of the blocks still schematic
+     - 0.3
+     -
+     -
+   * - clock_to_data
+     - 2.9
+     - 3.788
+     - 3.693
+   * - Split at sae (mV)
+     - 250 to 300
+     - 699
+     - 819
+
+The registers were ctrl's standard cells, and the gate behind them waited a
+fixed 0.5 ns more; the wordline was a 0.5 ns pulse.
+
+The rebuilt access
+------------------
+
+Port B's address is predecoded at the pins, and the eight predecoded lines,
+ren_b and wen_a are registered in access_register, whose clock buffer also
+drives the timing generator. The timing generator opens its read and write gates
+on a delayed copy of that clock, which must outlast the registers by 0.1 ns at
+every corner (row register_lead). The auto-zero end and the precharge release
+come from the read gate, rwl_en follows both by 0.2 ns or more (row
+wordline_after_autozero), the wordline reaches vdd (row wordline_level), sae
+follows the wordline's fall by the RC hold, and the write starts once sae and
+the precharge release have ended, with its wordline behind wde (row
+write_data_to_wordline). The same terms as above, on commit 91e3aa8
+(``signoff sim signoff/linebuffer.toml access``, drawn bitcell and read column
+extracted, every other block a schematic with estimated wire loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Plan (ns)
+     - ss, -40 C (ns)
+     - ss, 85 C (ns)
+   * - clk pin to the access register's outputs
+     - 0.5
+     - 0.497
+     - 0.481
+   * - to rwl 50%
+     - 0.6
+     - 0.880
+     - 0.944
+   * - rwl 50% to sae 50%
+     - 0.9
+     - 0.975
+     - 0.934
+   * - sae to dout_b 50%
+     - 0.6
+     - 0.760
+     - 0.780
+   * - clock_to_data
+     - 2.9 (with 0.3 for drawing)
+     - 3.112
+     - 3.139
+   * - Split at sae (mV)
+     - 250 to 300
+     - 560
+     - 529
+
+The second term holds the two margins: the delayed clock comes 0.16 to 0.23 ns
+after re, and rwl_en 0.35 to 0.37 ns after az, where ff needs 0.13 and
+0.21 ns. sae to dout_b is the drawn column's own path; the falling output takes
+0.15 ns more than the rising one, because q must fall before qb can rise
+through the output latch's two series PMOS. The split is larger than the plan's
+for the reason in "Wordline pulse and the split at ss and fs".
+
+Access register
+---------------
+
+The first register, a transmission-gate master and slave with minimum devices
+and a 1/2 um output driver, took 0.575 ns from the clock pin to a falling output
+at ss into the 30 fF of a predecoded line. Its output falls when s1 rises through
+the slave's PMOS, which opens one inverter after the clock, from a master stage
+of two 0.42 um PMOS. Weaker keepers did not help and slowed the clock. A master
+stage of 1.68 um, a 1.26 um slave gate, a 3/1.5 um output driver and a 5/10 um
+clock buffer brought the worst output to 0.435 ns at ss in a throwaway deck, and
+to 0.50 ns in the macro. The register's own set-up, from a sweep of the D edge
+against the clock pin in 25 ps steps in a throwaway deck, is at most 0.05 ns at
+ss, -40 C and 0.03 ns at ss, 85 C and fs, so addr_b's set-up at the pins is its
+predecoder's delay (addr_b_predecode_ns, 0.19 ns at ss on commit 91e3aa8) and
+that figure, within the 0.5 ns of the pins' table.
+
+Reset at the first edge of a block bench
+----------------------------------------
+
+With the access register in the split and offset benches, no read happened at
+the first clock edge at ss. The benches released rst_n through a buf_2 from
+0.2 ns, and the register's reset line (about 50 fF) rose only at 0.78 ns, 74 ps
+before the buffered clock, so the master stage had not followed D. The benches
+now release reset from 0.02 ns through a clock buffer. The macro's benches
+release it half a cycle from an edge, as the pins' table asks.
+
+Write wordline lost after a late read
+-------------------------------------
+
+The write chain first ran from the delayed clock, with wde waiting for the end
+of the read and the write wordline's window ending at a fixed tap of that chain.
+When the read ended late, at ss with a long wordline, wde rose after that tap had
+fallen and the write wordline never rose, so the row was not written. The
+stages that end the write wordline and wde now run from the write start itself
+(the AND of the chain's third stage and the end of the read), so the write keeps
+its length whatever the read takes.
+
+Wordline enable load
+--------------------
+
+The row driver's NAND3 gates and their 44 um of line put about 80 fF on rwl_en,
+twice the old decoder's load, and the NOR of rwl_en with reset, with 5 um PMOS
+in series, rose too slowly for a short pulse. Each enable is now a NAND3 of its
+window's two taps and rst_n into a 12/4 um inverter, so reset still takes the
+wordlines down within two gates.
+
+Wordline pulse and the split at ss and fs
+-----------------------------------------
+
+The wordline was to stay on until a nominal cell had split the bitlines by about
+250 to 300 mV at ss and fs. On the access bench the cell's current develops
+about 2.15 mV/ps at ss and 6.8 mV/ps at ff, so 275 mV needs about 0.13 ns of
+enable at ss, and the same chain then gives about 0.07 ns at ff. With stage 2 at
+minimum length rwl_en stayed high 0.11 ns at ff, 85 C and the wordline peaked at
+0.57 of vdd, a runt with 112 mV of split. The pulse is set by gate delays, which
+grow about 1.9 times from ff to ss, while the cell's current falls about three
+times, so no chain gives 250 to 300 mV at ss with a wordline that reaches vdd at
+ff. A replica bitline would end the wordline when a copy of the cell current has
+moved a copy of the bitline, which scales the pulse with the cell's current and
+shortens it at ff further, so it was not built. Stage 2 is the shortest that
+takes the wordline to vdd at every corner (a peak of 1.009 of vdd or more,
+row wordline_level), and the split at sae is 510 to 560 mV at ss and fs and
+817 mV at ff (run of "The rebuilt access"); on commit dc9ddc9 it is 549 and
+523 mV at ss, -40 and 85 C, 514 mV at fs, 516 mV at sf, 667 mV at tt and
+826 mV at ff (``signoff sim signoff/linebuffer.toml access`` at each corner,
+the access bench's smallest split over both reads). sf, not ff, limits the
+pulse: see "Wordline enable at sf". A shorter wordline also lengthens the
+latch's resolution: with stage 2 at L 0.15 clock-to-data at ss, 85 C rose from
+3.158 to 3.198 ns.
+
+Margins that grow from ff to ss
+-------------------------------
+
+The two margins of the read gate bind at ff, where the gates are fastest: the
+delayed clock must follow re and we by 0.1 ns, and rwl_en must follow az and
+pre_b by 0.2 ns. Both were first chains of standard inverters, which grow about
+1.9 times from ff to ss, so ss carried 0.24 and 0.44 ns, and clock-to-data at ss
+was 3.42 ns at -40 C and 3.27 ns at 85 C. The delay elements were compared in a
+throwaway deck, as the time ratio of ss to ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - ss, -40 C over ff, 85 C
+   * - four minimum standard inverters
+     - 2.03
+   * - four standard inverters at L 0.5
+     - 1.63
+   * - four lvt inverters at L 0.5
+     - 1.25
+   * - poly resistor into a MIM capacitor, standard inverter after it
+     - 2.2 to 2.3
+   * - poly resistor into a gate, standard inverter after it
+     - 1.75 to 1.85
+   * - poly resistor into a gate, lvt inverter after it
+     - 1.38 to 1.56
+   * - NMOS mirror of ibias discharging a node, inverter after it
+     - 1.76 to 1.84
+
+The lvt inverters at long length were slowest hot, so they moved the worst case
+to ss, 85 C, where clock-to-data rose to 3.28 ns. A mirror of ibias spends most
+of its delay in the switch and the inverter, and loads vbn with the kickback of
+every edge. The delayed clock and stage 1 are therefore each a poly resistor
+into a gate read by an lvt inverter: the lead is 0.13 ns at ff and 0.16 to
+0.18 ns at ss, and rwl_en follows az by 0.21 ns at ff and 0.35 to 0.37 ns at ss
+(run of "The rebuilt access").
+
+Slow sense start
+----------------
+
+The stage that starts sae detected its RC node with an inverter that also drove
+the sense window's 3 um NAND, so it switched on the slow tail of the RC and
+added 0.45 ns at ss. The window's NAND is now 1.5 um and drives sae through three
+stages tapered by about three, and the hold's capacitance was lowered from
+3 x 0.8 to 2 x 0.8 um. The gain at sae at ff fell from 3.42 to 3.34 on the
+nominal sample while sae moved 0.15 ns earlier there and 0.2 ns earlier at ss;
+at 1.5 x 0.6 um it fell to 2.98, so the hold stays at 2 x 0.8 um. Over ten mismatch
+samples at ff the gain at sae is 3.33 on average (``signoff sim
+signoff/linebuffer.toml offset --corner ff,sf --samples 10`` on the circuit of
+commit 7f7ef1b, 3.56 at sf).
+
+Timing generator wire estimates
+-------------------------------
+
+The timing generator first had no wire load on its internal nets. At 1 fF on each
+node, 5 um of local wire, clock-to-data at ss rose by 0.25 ns, because the chains'
+minimum inverters drive little more than a gate. The estimate is now 0.5 fF, the
+2.5 um between neighbouring gates, and the nodes inside a stack, which share
+diffusion, carry none. The chains were retuned for the margins after it.
+
+Time step of the access bench
+-----------------------------
+
+The access bench capped its time step at 100 ps. At ss, -40 C, clock-to-data was
+3.135 ns with that cap, 3.108 ns with 50 ps and 3.093 ns with 25 ps, and at 85 C
+3.166 against 3.118 ns with 25 ps; the split at sae moved by up to 25 mV. The
+bench now steps at 50 ps, and its sequence was shortened from six cycles to five
+(the first read now follows reset, which clears dout_b), so a run costs about a
+third more than before.
+
+End of the write
+----------------
+
+After the write chain was moved onto the write start, its wordline stages (L 1.5,
+1.2 and 1.2 um) kept the write wordline on for 2.4 ns at ss and ended it after
+wde at 85 C, so the write drivers let go of the bitlines while the row was
+still open. Stages 4 to 7 are now at L 0.8, 1.0, 0.8 and 0.8 and stage 8 at L 1.5:
+the write wordline lasts about 1.5 ns at ss and wde ends 0.39 ns (ff) to
+0.79 ns (ss) after it (wordline_before_data_end_ns, same run).
+
+ctrl against its Liberty
+------------------------
+
+The kit's standard-cell SPICE netlists carry only widths and lengths, with no
+junction areas and no wiring, so they run about 40% ahead of their Liberty: a
+register path of clkbuf_4 and dfrtp_1 takes about 0.74 ns in ngspice at ss,
+-40 C, where the ss_n40C_1v60 Liberty gives about 1.25 ns. ctrl's timing is
+therefore signed off by the stock OpenROAD flow at the Liberty slow and fast
+corners with a 5% derate, not by the transistor benches. Its constraints give
+the inputs 0.3 ns of set-up and 0.35 ns of hold, require a_q and d_q 2.12 ns
+after clk (the access bench's 2.72 ns to the first write gate at ss, less
+0.6 ns), and the collision flag 0.5 ns before the user's next edge. The flow
+gives a worst setup slack of +0.078 ns and a hold slack of +0.141 ns, with no route violations (``signoff sim signoff/linebuffer.toml flow``
+on commit 4b589e4).
+
+Latch regeneration without a split
+----------------------------------
+
+At ss and fs, with no split, the StrongARM latch does not regenerate within the
+sae pulse: set and clear stay below about 0.12 V, so dout_b keeps its last value
+until the split exceeds 5 to 27 mV against it. The offset bench's first read of
+every search step stores the same bit, so such reads count as correct in one
+polarity, and the mean of the two polarities cancels the effect. The split at sae
+also steps by about 2.6 mV at ss when the latch decides, likely its kickback
+through the preamplifier, so a bracket at ss cannot close below that step.
+These were seen in the offset bench's runs while its search was changed; no
+change was made for them.
+
+Offset bench runs
+-----------------
+
+Each search step of the offset bench was a reset and a two-cycle transient
+(about 1.5 s and 0.5 s of a sample's 15 s at tt, with the operating point
+another 19%), and a sample took 8.2 steps on average. The split share is now set
+with ``alter`` on linear sources, so a reset happens only for a new polarity or
+mode, the operating point skips the plain Newton attempt that fails
+(``.option noopiter``), and the search starts near the threshold and steps
+2.7 mV at a time. Over 30 samples at each corner the bench fell from 0.399 to
+0.247 CPU-minutes a sample, every bracket overlaps the one the old search found,
+and sigma, mean and gain at sae stay within the 3 mV bracket's resolution of the
+old figures (offset sigma 2.72, 2.27, 3.48, 3.54, 2.50 mV at tt, ss, ff, sf, fs,
+on commit 7b99edd, whose circuit is that of commit eb471b3).
+
+Write chain with narrow PMOS
+----------------------------
+
+To save power the long-channel stages of the write chain took a 0.42 um PMOS
+instead of 1.5 um, at the lengths that kept the read chain's stage 4 in place.
+The write gate then opened 0.32 ns sooner at ss, -40 C (write_gate_ns 2.40
+against 2.72 ns), and the budget it gives ctrl's a_q and d_q would have left
+about -0.24 ns of setup slack. Cause: the narrow gates also lightened the load
+of each stage's minimum inverter, so the chain ran faster as a whole. Fix: the
+lengths of stages 1 to 3 were raised by a fifth and that of stage 8 lowered by
+a fifth, chosen on the timing generator alone at ss (a throwaway deck with the
+macro's loads estimated on its outputs): wde rises at 2.58 against 2.54 ns,
+wwl at 3.09 against 3.03 ns, and they fall at 5.36 against 5.37 ns and 4.34
+against 4.38 ns. At fs the write wordline's window is 1.01 ns against 1.17 ns,
+and the checkerboard still writes every cell there.
+
+Wordline enable at sf
+---------------------
+
+A 5/10 um driver on rwl_en, instead of 4/12 um, ended the read wordline sooner
+and brought the split at sae to 371 mV at ss, -40 C and 484 mV at tt, and
+power to 2.795 mW, but at sf the wordline peaked at 0.89 of vdd (row
+wordline_level). Cause: sf has slow PMOS, so both rwl_en's rise and the row
+driver's rise are slowest there, and a pulse that is short at ss is a runt at
+sf; rwl_en's width at 50% is about 0.77 of its width at ss over these drivers.
+A wider row-driver PMOS does not help, because it slows the wordline's fall.
+Fix: rwl_en keeps its 4/12 um driver, and the wordline peaks at 1.01 of vdd at
+sf. The split is therefore the one of "Wordline pulse and the split at ss and
+fs", and this lever on the power row is spent (see "Power after the rebuild").
+
+Reset bench off the write pulse
+-------------------------------
+
+The reset bench dropped reset at a fixed time after edge 2 for each supply,
+meant to land in the write wordline's pulse. With the rebuilt access, whose write
+starts from its own gate in a cycle without a read, the pulse at fs ran from
+26.95 to 28.15 ns and reset fell at 28.82 ns, so the row reset_during_write
+passed without cutting a write; the bench printed where reset fell, but nothing
+judged it. ss and fs share their supply and temperature, so no fixed time
+fits both. Fix: the write wordline itself starts the reset (a 1 mA source into
+1 pF that runs while wwl7 is above half of vdd after 24 ns, and reset falls as
+that node passes 0.1 V), and a reset that finds the wordline below half of vdd
+counts as an error in the row's figure.
+
+
+Access bench lead-in and decision times
+---------------------------------------
+
+The access deck waited 8 ns before its first edge, in reset, at its 50 ps step,
+and its deck runs in the access bench at six corners, in the weak-driver fault
+and in the model bench. It now starts 3.5 ns later in its own time base, so
+reset still rises half a cycle before edge 0: every figure of the access bench
+at tt is the same to the printed digit except the split at sae, 513.499 against
+513.501 mV, and a run takes 8% fewer steps. The offset and split benches read
+dout 4 ns after their second edge instead of 5 ns: at ss the nominal sample's
+offset (-0.794 mV) and gain at sae (5.556) are unchanged, and each step runs 7%
+shorter. Both comparisons are throwaway ``signoff sim`` runs on working copies.
+
+The CI run of commit 3dc98c7 took 210.6 CPU-minutes (206.2 user and 4.4
+system), over the budget of 200, with the access bench at six corners, the
+access register in every macro deck and the weak-driver fault running the
+access deck at both temperatures. Besides the two cuts above, the fault's row
+is now the wordline's peak at ss, -40 C alone (one access run instead of two),
+and ``.ci/run`` starts at most four runs at once: one access run of commit
+dc9ddc9 at tt took 165.6 s of CPU alone and 178 to 191 s each with five copies
+running together (ngspice started as signoff starts it, one thread each).
+
+Power after the rebuild
+-----------------------
+
+The rebuilt access drew 2.935 mW at tt in the CI run of commit 3dc98c7,
+against 2.8 mW, where the drawn core had drawn 2.7992 mW. Before any change
+each block's share was measured on the extracted cells: a copy of the
+checkerboard deck gave each block its own 0 V source on vdd inside the macro,
+and each source's current was averaged from 40 to 270 ns (edges 4 to 33).
+The table gives the same split on commit dc9ddc9, beside the plan's power
+table (``signoff sim signoff/linebuffer.toml checkerboard --corner tt``, on a
+working copy of that commit with the 0 V sources added; its power row read
+2.82834 mW, the same circuit's row without the sources 2.828 mW):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Plan (mW)
+     - Measured on dc9ddc9 (mW)
+   * - Built before the rebuild (checkerboard, CI run of commit eb471b3)
+     - 2.7992
+     - 2.7992
+   * - Read columns: static sense amplifiers, latches, outputs and precharge
+     -
+     - 1.764
+   * - Split at tt from 945 mV to about 450 mV, precharge 0.12 to 0.06
+     - -0.06
+     - split 658 mV at tt; about -0.04 by the split's ratio, not measured
+       apart from the columns
+   * - access_register and port B's predecoder
+     - +0.03
+     - 0.086 and 0.012
+   * - A faster path from sae to dout_b
+     - +0.02
+     - 0 (the drawn column is unchanged)
+   * - Timing generator and its column-wide lines (0.51 before the rebuild)
+     -
+     - 0.568
+   * - ctrl and its clock buffer (0.19 before)
+     -
+     - 0.180
+   * - Write drivers and write bitlines (0.24 before)
+     -
+     - 0.153
+   * - Row drivers (both ports), port A's predecoder, cells' own supply
+     -
+     - 0.062, 0.021, 0.022
+   * - Reference current into ibias
+     -
+     - 0.018
+   * - Total
+     - 2.79
+     - 2.886 in the window, 2.828 over the power row's edges 2 to 35
+
+The plan booked 0.03 mW for access_register and nothing for the timing
+generator, which the rebuild enlarged; together they cost about 0.15 mW more
+than the plan. Three levers were tried, one on each of the largest terms:
+
+- Timing generator and write side. The long-channel stages of both chains took
+  0.42 um PMOS, the sae, pre_b, azb, rwl_en and wwl_en drivers one size
+  smaller, the register clock inverters minimum width, the write drivers
+  1.2 um stacks and 0.6 um pull-ups, and the row gates' en PMOS 1.5 um:
+  2.833 mW (working copy). The read-side part of it moved the offset at ff:
+  over the first 10 samples sigma rose from 3.57 to 4.86 mV, and sample 2 from
+  0.97 to 6.30 mV. Taking back the input pair's tail, the az, azb and pre_b
+  drivers, the sae driver, stage 4, the register's clock or the offset bench's
+  decision time one at a time each left sample 2 within 1 mV of 6.3 mV, and
+  taking back stage 1 alone brought it to 3.08 mV, so the residual offset
+  follows the read path's timing at the 10 ps level. The read side went back
+  to its timing before this work; the write chain (retuned, "Write chain with
+  narrow PMOS"), the write drivers, the register clock and the wwl_en driver
+  stayed.
+- Read bitlines. A shorter read wordline brought the split at sae at tt from
+  657 to 484 mV and power to 2.795 mW, but left the wordline at 0.89 of vdd at
+  sf ("Wordline enable at sf").
+- Static sense amplifiers. The input pair's tail went from 4.6 to 4.4 um, about
+  1.1 uA less in each column by the mirror ratio; the offset at ff over 10
+  samples is then 4.03 mV (sigma) with a gain at sae of 3.25 (mean). At 4.2 um
+  the gain at sae at ff fell to 3.12 (mean of 10 samples, sigma 4.04 mV), A1 at
+  sf to 4.22 (bias bench) and clock_to_data at ss, 85 C stayed 3.123 ns; by the
+  mirror ratio it would save about 33 uW more, which would leave power about
+  5 uW under the limit, but its checkerboard run was stopped unfinished so that
+  CI had the machine, so the tail stays at 4.4 um and the power row is pending
+  (working copies of commit dc9ddc9).
+
+The lever left is the one the plan names: a sense bias that tracks its loads,
+and a loop gain bought with less auxiliary current, so that the static current
+falls without the gain at sae at ff and A1 at sf, which the tail cut above
+spends.

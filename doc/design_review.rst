@@ -235,3 +235,125 @@ below names the run that gave it.
      - minor
      - Comments corrected; the crossings are run by ``make crossings``.
      - ``make crossings``, recorded in the design notes: every limit is met except at sf, 85 C, high resistance, where headroom (42 mV), A1 (3.94), T (2.75), settling (1.57 ns) and the gain at sae (2.77) miss (run on commit 40d083e).
+
+Findings on the drawn core and the revised read path
+----------------------------------------------------
+
+The macro with its drawn bitcell and read column was reviewed after its whole
+brief was built, and the revised read path before it was built. Each result
+below names the run that gave it; "on dc9ddc9" means ``signoff sim
+signoff/linebuffer.toml BENCH`` at the named corner on that commit, with the
+drawn bitcell and read column extracted and every other block a schematic.
+Findings 28, 30, 31 and 32 belong to the next piece of work and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The read path waited three times in series (a fixed gate delay after
+       ctrl's registers, the wordline held 0.2 ns behind az and pre_b, and a
+       0.5 ns wordline pulse), so clock_to_data was 3.79 ns at ss, -40 C and
+       3.69 ns at 85 C against 3.5 ns.
+     - serious
+     - access_register on the timing generator's clock buffer; the auto-zero
+       end and the precharge release straight from the registered read
+       enable; a full-swing wordline; sae timed by an RC that tracks the
+       preamplifier's.
+     - Row clock_to_data: 3.082 ns at ss, -40 C and 3.123 ns at 85 C (access
+       on dc9ddc9), each budget term printed by the access bench and set
+       beside the plan in the design notes ("The rebuilt access").
+   * - 27
+     - The write chain's gate raced ctrl's registered enables, which the
+       kit's cell netlists show 0.5 ns early; with we falling late, timing_gen
+       wrote a row that nobody addressed.
+     - serious
+     - ren_b, wen_a and port B's predecoded address are registered at
+       transistor level in access_register; ctrl's a_q and d_q get the time
+       until the write gates can first rise, less 0.6 ns, in flow/ctrl.sdc.
+     - Row register_lead at every corner: 0.1198 ns or more (ff; access on
+       dc9ddc9). The flow's setup slack against a write gate of 2.68 ns at
+       ss: +0.074 ns, hold +0.141 ns, no routing violation (flow on the
+       constraints of the commit after dc9ddc9; ctrl unchanged).
+   * - 28
+     - Power was met by 0.8 uW.
+     - serious
+     - Open: the sense bias that tracks its loads, and less auxiliary current,
+       in the next piece of work.
+     - Row power: 2.828 mW at tt (checkerboard on dc9ddc9), missed and listed
+       in signoff/pending; the three attempts are in the design notes
+       ("Power after the rebuild").
+   * - 29
+     - The write wordline rose 0.05 to 0.10 ns before wde at ss.
+     - serious
+     - The write wordline's window opens on a copy of wde two gates behind
+       it.
+     - Row write_data_to_wordline at every corner: 0.325 ns or more (ff; ss
+       0.610 and 0.584 ns at -40 and 85 C; access on dc9ddc9).
+   * - 30
+     - The sense bias does not track the load resistor, and the crossing sf,
+       85 C, high resistance misses every own limit of the preamplifier.
+     - serious
+     - Open: a bias that tracks the loads, in the next piece of work.
+     - ``make crossings``, recorded in the design notes (commit 40d083e).
+   * - 31
+     - CI took 46 minutes on 8 cores against an aim of 30.
+     - minor
+     - Open: memory of a macro run, in the next piece of work.
+     - The README's CPU table.
+   * - 32
+     - The model bench writes its block decks as Python strings.
+     - minor
+     - Open: plain decks in benches/, in the next piece of work.
+     -
+   * - 33
+     - A wordline just long enough for 100 mV of split is a runt whose
+       height falls apart over the corners.
+     - serious
+     - The wordline rises to vdd at every corner; its end is set by the
+       shortest rwl_en pulse that still takes the wordline to vdd at sf. The
+       split of about 250 to 300 mV at ss and fs was not reached (design
+       notes, "Wordline pulse and the split at ss and fs").
+     - Rows wordline_level, wordline_level_cold and wordline_level_hot: the
+       lowest peak is 1.003 of vdd (sf; access on dc9ddc9). Row split_at_sae:
+       the access bench's smallest split is 514 mV (fs) to 826 mV (ff), at
+       least 414 mV over the 100 mV row.
+   * - 34
+     - A write gate placed from ctrl's SPICE and checked against its Liberty
+       would give about -0.55 ns of setup slack, or a stray write if the
+       budget were loosened.
+     - serious
+     - wen_a is registered in access_register beside ren_b; ctrl's own
+       enables feed only the collision compare; a_q and d_q are the only
+       outputs whose budget comes from the access bench.
+     - The flow's setup slack, as for finding 27; the write gate's inputs'
+       lead on it is part of register_lead.
+   * - 35
+     - The clock-to-data terms did not close, and a gate measured against the
+       register's output could open the old row's NAND3 while its lines were
+       still high.
+     - serious
+     - Port B's predecoder sits ahead of access_register (addr_b's set-up
+       grows by its delay), and the lead is measured on the lines that the
+       gate combines: the old row's line falling and the new row's rising,
+       against rwl_en.
+     - Row register_lead as above; addr_b_predecode_ns 0.188 ns at ss, -40 C
+       (access on dc9ddc9), in the pins' 0.5 ns set-up of addr_b.
+   * - 36
+     - The power plan's reserve was already spent.
+     - serious
+     - The power table rebased on the built figure with only named changes.
+     - Each line measured and set beside the plan in the design notes
+       ("Power after the rebuild"); the row itself is finding 28.
+   * - 37
+     - CI had 10 CPU-minutes of room for additions of 15 or more.
+     - minor
+     - The offset search's runs shortened first; then the access deck's
+       lead-in, the block benches' decision time, the weak-driver fault on one
+       run and at most four runs at once.
+     - The README's CPU table, from the clean-clone CI run.

@@ -4,8 +4,7 @@ set period 8.0
 
 # Time from the rising edge at the macro's clk pin to the first rise of wwl_en or wde at the slow
 # corner: write_gate_ns of the access bench at ss, 1.62 V, -40 C, 2.68 ns, in a write cycle with no
-# read (signoff sim signoff/linebuffer.toml access --corner ss, on the timing generator whose write
-# chain has 0.42 um PMOS; 2.82 ns at 85 C)
+# read (signoff sim signoff/linebuffer.toml access --corner ss on commit dc9ddc9; 2.82 ns at 85 C)
 set write_gate_ns 2.68
 
 # Keep a_q and d_q settled 0.6 ns ahead of those gates. The margin covers the macro's clock buffer

@@ -8,32 +8,46 @@ multiplexer. Every column senses its read bitline pair with a sense amplifier
 that stores and cancels its own offset between reads.
 
 ```
-          clk  rst_n  wen_a addr_a din_a  ren_b addr_b
-           |     |      |     |     |      |     |
-         +-v-----v------v-----v-----v------v-----v-+
-         |  ctrl: input registers, collision flag  |--> collision
-         +---+--------+----------+------------+----+
-       we, re|     a_q|       d_q|         b_q|
-     +-------v----+ +-v-------+ +v----------+ +v--------+
-clk->| timing_gen | |row_dec A| |16 x write | |row_dec B|
-     +--+---------+ +----+----+ |  driver   | +----+----+
-        |                | wwl  +-----+-----+      | rwl
-        | wwl_en, wde,   |            | wbl, wblb  |
-        | rwl_en, az,  +-v------------v------------v-+
-        | pre_b, sae   |   array: 16 x 16 bitcell     |
-        |              +--------------+---------------+
-        |                             | rbl, rblb
-        +---------------> 16 x read_column (precharge, sense_amp) --> dout_b
-                                      ^ vbn
-                    ibias --> sense_bias
+   wen_a addr_a din_a                      ren_b  addr_b
+     |     |     |                           |      |
+ +---v-----v-----v----------+                |  +---v--------+
+ | ctrl (routed): port A    |--> collision   |  | predecoder |
+ | address and data regs,   |                |  +---+--------+
+ | collision flag           |              +-v------v------+
+ +--+---------+-------------+   wen_a ---->|access_register|<-- clk
+    | a_q     | d_q                        +--+---------+--+
+ +--v-------+ +v------+    we, re, clk_buf    |         | predecoded
+ |predecoder| |write  |  +--------------------+    +----v------+
+ |row_driver| |drivers|  |  +---------------+      |row_driver |
+ |  port A  | |       |  +->|  timing_gen   |      |  port B   |
+ +--+-------+ +-+-----+     +-+-----------+-+      +----+------+
+    |  ^        ^   wde       |           | rwl_en   ^   |
+    |  +--------+-------------+           +----------+   |
+    |  wwl_en   |                                        |
+    | wwl       | wbl, wblb                              | rwl
+ +--v-----------v----------------------------------------v--+
+ |                  array: 16 x 16 bitcell                  |
+ +----------------------------+-----------------------------+
+                              | rbl, rblb
+ az, azb, pre_b, sae ---> 16 x read_column (precharge, sense_amp) ---> dout_b
+                              ^ vbn
+               ibias ---> sense_bias
 ```
 
-A read comes first in every cycle. The timing generator ends the auto-zero
-phase, releases the precharge, raises the read wordline and fires the sense
-latch, and only then drives the write bitlines and the write wordline, so the
-full swing of a write never falls in a read's sensing window. Between reads
-the preamplifier outputs are fed back onto the gates of an auxiliary pair,
-which holds the correction for the column's own offset.
+Every access starts from one clock buffer inside access_register, which
+registers port B's predecoded address, ren_b and wen_a at transistor level and
+also clocks the timing generator, so each gate that waits for a register shares
+its clock path. ctrl, a standard-cell block placed and routed by the stock
+flow, keeps port A's address and data registers and the collision flag. A read
+comes first in every cycle. The timing generator ends the auto-zero phase and
+releases the precharge straight from the registered read enable, raises the
+read wordline to vdd behind them, holds the split while the preamplifier
+settles and fires the sense latch, and only then drives the write bitlines and,
+behind them, the write wordline, so the full swing of a write never falls in a
+read's sensing window. Between reads the preamplifier outputs are fed back onto
+the gates of an auxiliary pair, which holds the correction for the column's own
+offset. clk and rst_n also reach ctrl, whose own copies of the enables and of
+addr_b feed only the collision compare.
 
 ## Results
 
@@ -216,7 +230,11 @@ power, and each design failure met.
 | ibias | input | 1 | Sense bias current, 10 µA sunk by the macro from a source on vdd |
 | vdd, vss | supply | | 1.62 to 1.98 V |
 
-Inputs need 0.3 ns of set-up and 0.35 ns of hold at the slow corner. After
+Inputs need 0.3 ns of set-up and 0.35 ns of hold at the slow corner, and
+addr_b needs 0.5 ns of set-up: it passes port B's predecoder before the access
+register, 0.19 ns at ss, -40 C (addr_b_predecode_ns of the access bench), and
+the register's own set-up is 0.05 ns or less at ss (a sweep of the D edge in
+25 ps steps, recorded in the design notes). After
 vdd and ibias are up, hold rst_n low for 200 ns while vbn charges, and release
 it away from a rising clock edge. When both ports name the same row in one
 cycle, the read returns the old word and collision is raised.
