@@ -1268,6 +1268,16 @@ and ``.ci/run`` starts at most four runs at once: one access run of commit
 dc9ddc9 at tt took 165.6 s of CPU alone and 178 to 191 s each with five copies
 running together (ngspice started as signoff starts it, one thread each).
 
+These cuts were not enough. ``.ci/run`` on a clean clone of commit e938f06 on
+this machine took 311.5 CPU-minutes and 83 minutes on 8 cores: the
+checkerboard 113.3 (18.9 a run, against 12.7 in the CI run of commit eb471b3),
+the offset bench 104.8 (0.70 a sample, against the 0.247 measured when the
+search was shortened), the split bench 22.7, the model 22.6, the access bench
+18.1 and the reset bench 15.5. The CI run of record of commit 3dc98c7 printed
+210.6 CPU-minutes for nearly the same circuit; how much of the difference is
+the machine's was not measured, and the budget is over on either. The row
+ci:cpu_minutes stands in signoff/pending.
+
 Power after the rebuild
 -----------------------
 
@@ -1275,11 +1285,15 @@ The rebuilt access drew 2.935 mW at tt in the CI run of commit 3dc98c7,
 against 2.8 mW, where the drawn core had drawn 2.7992 mW. Before any change
 each block's share was measured on the extracted cells: a copy of the
 checkerboard deck gave each block its own 0 V source on vdd inside the macro,
-and each source's current was averaged from 40 to 270 ns (edges 4 to 33).
-The table gives the same split on commit dc9ddc9, beside the plan's power
+and each source's current was averaged over the steady cycles. On the circuit
+of commits 91e3aa8 to 3dc98c7 (edges 4 to 12) the read columns drew 1.80 mW,
+1.27 of it static, the timing generator 0.605, ctrl and its clock buffer 0.187,
+the write drivers 0.162, access_register 0.095, the row drivers 0.062, the
+predecoders 0.032 and the cells' own supply 0.015. The table gives the same
+split on commit dc9ddc9 (edges 4 to 33, 40 to 270 ns), beside the plan's power
 table (``signoff sim signoff/linebuffer.toml checkerboard --corner tt``, on a
 working copy of that commit with the 0 V sources added; its power row read
-2.82834 mW, the same circuit's row without the sources 2.828 mW):
+2.82834 mW):
 
 .. list-table::
    :header-rows: 1

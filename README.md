@@ -51,14 +51,13 @@ addr_b feed only the collision compare.
 
 ## Results
 
-The figures of the rows and of the access events below come from one whole
-`signoff run signoff/linebuffer.toml`, made by `.ci/run` on a clean clone of
-commit eb471b3, whose verdict was SIGNOFF OPEN (the bitcell and the read
-column each ended in SIGNOFF PASS). Offset and split figures are taken over 30
-mismatch samples with signoff's fixed seeds. The datasheet
-(`doc/datasheet.rst`) gives the same rows with their margins, the power at
-every corner, the model's terms, the offset budget, the crossings and what is
-not checked.
+The figures of the rows below come from one whole `signoff run
+signoff/linebuffer.toml`, made by `.ci/run` on a clean clone of commit
+e938f06, whose verdict was SIGNOFF OPEN (the bitcell and the read column each ended
+in SIGNOFF PASS). Offset and split figures are taken over 30 mismatch samples
+with signoff's fixed seeds. The datasheet (`doc/datasheet.rst`) gives the same
+rows with their margins, the model's terms, the offset budget, the crossings
+and what is not checked.
 
 The bitcell and the read column are drawn, and signoff simulates their
 extraction (capacitance only) wherever a deck holds them. The run's netlists
@@ -66,12 +65,12 @@ show which benches hold which:
 
 | Bench | Extracted | Schematic |
 |---|---|---|
-| checkerboard, access, reset, powerup | bitcell (all 256), read column (all 16) | timing generator, decoders, write drivers, sense bias, ctrl |
-| split | bitcell (16 on the bitlines, 15 more on the wordline), read column | timing generator, decoder, sense bias |
-| offset | bitcell (one on the bitlines, 15 more on the wordline) | precharge and sense amplifier, as the specification states, with the extracted column's wire loads added to their nets; timing generator, decoder, sense bias |
+| checkerboard, access, reset, powerup | bitcell (all 256), read column (all 16) | access register, predecoders, row drivers, timing generator, write drivers, sense bias, ctrl |
+| split | bitcell (16 on the bitlines, 15 more on the wordline), read column | access register, timing generator, row driver, sense bias |
+| offset | bitcell (one on the bitlines, 15 more on the wordline) | precharge and sense amplifier, as the specification states, with the extracted column's wire loads added to their nets; access register, timing generator, row driver, sense bias |
 | loop, bias | | sense amplifier and sense bias, with the same wire loads |
 | snm | bitcell | |
-| decoder | | decoder |
+| decoder | | predecoder, access register and row driver |
 | model | bitcell, read column (in the column deck and the whole-macro run) | every other block, each in its own deck |
 | logic | the same block decks at tt, then the model in Icarus | |
 | flow | | ctrl through the stock OpenROAD flow |
@@ -85,66 +84,72 @@ in the run.
 | function_typical: checkerboard errors | 0 bits | 0 | tt | extraction | met |
 | checkerboard: errors at every corner | 0 bits | 0 | tt, ss, ff, sf, fs | extraction | met |
 | idle_floating: floating nodes | 0 | 0 | tt, ss, ff, sf, fs | extraction | met |
-| clock_to_data | at most 3.5 ns | 3.79 / 3.69 ns | ss, 1.62 V, -40 / 85 C | extraction | missed |
-| offset_sigma (30 samples) | at most 5 mV | 2.94 / 2.12 / 3.51 / 3.40 / 2.30 mV | tt / ss / ff / sf / fs | schematic sense amplifier | met |
-| min_split (30 samples) | at most 50 mV | 6.83 mV worst sample | tt | extraction | met |
-| loop_phase_margin | at least 45 deg | 85.7 deg lowest | ss (tt 92.3, ff 97.2, sf 93.9, fs 89.1) | schematic | met |
+| clock_to_data | at most 3.5 ns | 3.082 / 3.123 ns | ss, 1.62 V, -40 / 85 C | extraction | met |
+| offset_sigma (30 samples) | at most 5 mV | 3.06 / 2.41 / 3.89 / 3.43 / 2.63 mV | tt / ss / ff / sf / fs | schematic sense amplifier | met |
+| min_split (30 samples) | at most 50 mV | 11.14 mV worst sample | tt | extraction | met |
+| loop_phase_margin | at least 45 deg | 85.5 deg lowest | ss (tt 92.2, ff 97.1, sf 93.5, fs 89.1) | schematic | met |
 | read_snm | at least 120 mV | 348.5 mV | ff, 1.62 V, 85 C | extraction | met |
-| power | at most 2.8 mW | 2.7992 mW | tt | extraction | met |
-| model_agreement | at most 15% | 1.34 / 1.32 / 1.64 / 2.10 / 0.57% | tt / ss / ff / sf / fs | model against extraction | met |
+| power | at most 2.8 mW | 2.8292 mW | tt | extraction | missed (pending) |
+| model_agreement | at most 15% | 0.90 / 1.68 / 1.25 / 0.87 / 0.88% | tt / ss / ff / sf / fs | model against extraction | met |
 | logic_bench | 0 failures | 0 of 9,884 checks | tt figures | model in Icarus | met |
-| logic_reset | 0 bits | 0 of 17 | tt figures | model in Icarus | met |
-| logic_setup_slack | at least 0 ns | +0.0016 ns | Liberty slow and fast, 5% derate | stock OpenROAD flow | met |
-| logic_hold_slack | at least 0 ns | +0.108 ns | Liberty slow and fast, 5% derate | stock OpenROAD flow | met |
+| logic_reset | 0 bits | 0 | tt figures | model in Icarus | met |
+| logic_setup_slack | at least 0 ns | +0.074 ns | Liberty slow and fast, 5% derate | stock OpenROAD flow | met |
+| logic_hold_slack | at least 0 ns | +0.141 ns | Liberty slow and fast, 5% derate | stock OpenROAD flow | met |
 | logic_route_violations | 0 | 0 | | stock OpenROAD flow | met |
 | checkerboard_200mhz (stretch) | 0 bits | 0 | tt, 5 ns period | extraction | met |
-| offset_sigma_2mv (stretch) | at most 2 mV | 3.51 mV worst | ff | schematic sense amplifier | missed |
-| preamp_gain (own) | at least 4 | 5.18, 6.19, 4.42, 4.41, 5.92 | tt, ss, ff, sf, fs | schematic | met |
-| loop_gain (own) | at least 3 | 3.55, 4.00, 3.10, 3.07, 3.84 | tt, ss, ff, sf, fs | schematic | met |
-| input_headroom (own) | at least 50 mV | 199, 205, 218, 116, 267 mV | tt, ss, ff, sf, fs | schematic | met |
-| autozero_settling (own) | at most 1.5 ns | 1.15, 1.04, 1.18, 1.32, 0.94 ns | tt, ss, ff, sf, fs | schematic | met |
+| offset_sigma_2mv (stretch) | at most 2 mV | 3.89 mV worst | ff | schematic sense amplifier | missed |
+| preamp_gain (own) | at least 4 | 5.03, 6.01, 4.28, 4.33, 5.71 | tt, ss, ff, sf, fs | schematic | met |
+| loop_gain (own) | at least 3 | 3.59, 4.08, 3.13, 3.14, 3.89 | tt, ss, ff, sf, fs | schematic | met |
+| input_headroom (own) | at least 50 mV | 216, 222, 232, 131, 284 mV | tt, ss, ff, sf, fs | schematic | met |
+| autozero_settling (own) | at most 1.5 ns | 1.15, 1.01, 1.18, 1.31, 0.95 ns | tt, ss, ff, sf, fs | schematic | met |
 | decoder_errors (own) | 0 | 0 | every corner | schematic | met |
 | powerup_errors (own) | 0 bits | 0 | tt | extraction | met |
-| split_at_sae (own) | at least 100 mV | 945, 593, 1231, 882, 663 mV | tt, ss, ff, sf, fs | extraction | met |
-| reset_during_write (own) | 0 bits | 0 | every corner | extraction | met |
-| gain_at_sae (own, mean of 30 samples) | at least 3 | 3.95, 5.26, 3.18, 3.33, 5.05 | tt, ss, ff, sf, fs | schematic sense amplifier | met |
-| offset_mean (own, 30 samples) | -3 to 3 mV | -1.20, -0.48, -1.69, -1.20, -0.54 mV | tt, ss, ff, sf, fs | schematic sense amplifier | met |
-| azb_before_az (own) | at least 0 ns | 0.091, 0.130, 0.077, 0.108, 0.106 ns lowest | tt, ss, ff, sf, fs | schematic | met |
-| write_after_sense (own) | at least 0.1 ns | 0.40 / 0.39 ns | ss, -40 / 85 C | extraction | met |
+| split_at_sae (own) | at least 100 mV | 660, 514, 816, 532, 485 mV | tt, ss, ff, sf, fs | extraction | met |
+| reset_during_write (own) | 0 bits | 0, reset inside the write wordline pulse | every corner | extraction | met |
+| gain_at_sae (own, mean of 30 samples) | at least 3 | 3.92, 5.37, 3.23, 3.51, 4.90 | tt, ss, ff, sf, fs | schematic sense amplifier | met |
+| offset_mean (own, 30 samples) | -3 to 3 mV | -0.89, -0.60, -1.76, -1.11, -0.42 mV | tt, ss, ff, sf, fs | schematic sense amplifier | met |
+| azb_before_az (own) | at least 0 ns | 0.065, 0.092, 0.054, 0.079, 0.074 ns lowest | tt, ss, ff, sf, fs | schematic | met |
+| write_after_sense (own) | at least 0.1 ns | 0.463 / 0.434 ns | ss, -40 / 85 C | extraction | met |
+| register_lead, register_lead_slow (own) | at least 0.1 ns | 0.126, 0.131 / 0.157, 0.120, 0.126, 0.144 ns | tt, ss -40 / 85 C, ff, sf, fs | extraction | met |
+| wordline_after_autozero (own, both rows) | at least 0.2 ns | 0.265, 0.346 / 0.365, 0.215, 0.348, 0.253 ns | tt, ss -40 / 85 C, ff, sf, fs | extraction | met |
+| wordline_level, wordline_level_cold, wordline_level_hot (own) | at least 0.98 of vdd | 1.010, 1.036 / 1.016, 1.012, 1.003, 1.010 | tt, ss -40 / 85 C, ff, sf, fs | extraction | met |
+| write_data_to_wordline (own, both rows) | at least 0.1 ns | 0.409, 0.610 / 0.584, 0.325, 0.494, 0.492 ns | tt, ss -40 / 85 C, ff, sf, fs | extraction | met |
 
-The planted faults are caught where they can be: the auto-zero switch on the
-opposite gate fails loop_phase_margin, and the collision flag that ignores the
-enables makes the logic bench count 364 failures. The weak
-wordline driver moves clock-to-data at ss from 3.79 to 3.89 ns, but
-clock_to_data fails without it too, so it stands in `signoff/pending`.
+The planted faults are caught: the auto-zero switch on the opposite gate fails
+loop_phase_margin, the collision flag that ignores the enables fails the logic
+bench, the swapped auxiliary drain fails the read column's LVS, and the
+half-width wordline driver leaves the read wordline at 0.921 of vdd at ss,
+-40 C, which fails wordline_level_cold. With clock_to_data at 3.1 ns the weak
+driver no longer fails it (3.077 against 3.082 ns at ss, -40 C), since sae is
+timed from the wordline's end; the design notes say so.
+
+Power is the one row missed: 2.8292 mW at tt against 2.8 mW. The rebuilt
+access's register and timing generator cost about 0.15 mW more than the plan
+booked, and the three attempts in the design notes ("Power after the
+rebuild") leave the static sense amplifiers, through a bias that tracks its
+loads, as the lever. It stands in `signoff/pending`.
 
 The access bench gives the time of each event from the rising edge at the clk
-pin, at ss and 1.62 V, on the extracted cells (same run):
+pin, at ss and 1.62 V, beside the plan's budget (the access bench in the same
+run; each term is printed by the bench):
 
-| Event | -40 C (ns) | 85 C (ns) |
-|---|---|---|
-| Registered enables | 0.74 | 0.70 |
-| pre_b rises, az falls | 1.30, 1.37 | 1.24, 1.32 |
-| rwl at 10% | 1.85 | 1.71 |
-| rwl at 50% | 2.00 | 1.85 |
-| rwl falls | 2.50 | 2.45 |
-| sae rises | 3.10 | 2.96 |
-| dout_b at 50% (worst bit) | 3.79 | 3.69 |
-| pre_b falls, sae falls, az rises | 3.82, 3.84, 4.17 | 3.84, 3.86, 4.18 |
-| wde rises | 4.24 | 4.25 |
-| wwl pulse | 4.18 to 5.90 | 4.13 to 6.19 |
-| wde falls | 6.08 | 6.35 |
+| Event | Plan (ns) | -40 C (ns) | 85 C (ns) |
+|---|---|---|---|
+| Access register's outputs (latest) | 0.5 | 0.49 | 0.48 |
+| pre_b rises, az falls | | 0.77, 0.83 | 0.79, 0.86 |
+| rwl_en rises | | 1.18 | 1.23 |
+| rwl at 10%, at 50% | 1.1 (50%) | 1.29, 1.35 | 1.35, 1.40 |
+| rwl falls (50%) | | 1.61 | 1.71 |
+| sae rises | 2.0 | 2.32 | 2.34 |
+| dout_b at 50%, worst bit (clock_to_data) | 2.6, and 2.9 with 0.3 for the blocks still to be drawn | 3.08 | 3.12 |
+| sae falls, pre_b falls, az rises | | 3.49, 3.50, 3.93 | 3.50, 3.50, 3.92 |
+| wde rises | | 3.95 | 3.94 |
+| wwl pulse | | 4.56 to 5.99 | 4.52 to 5.97 |
+| wde falls | | 6.79 | 6.77 |
 
-sae fires after the read wordline has fallen, behind a hold whose RC tracks
-the preamplifier's own, so that the preamplifier settles on a held split
-before the latch decides. That gives a gain at sae of 3.2 to 5.3 where the
-first cut had 0.6 to 1.3, and it costs clock-to-data at ss. The write
-wordline still rises 0.05 to 0.10 ns before wde at ss.
-
-Checkerboard power at the other corners is 2.2352 mW at ss, 3.4989 mW
-at ff, 2.27599 mW at sf and 2.31323 mW at fs, and 3.7012 mW at tt
-with a 5 ns period. The power row is met with 0.8 uW to spare; the
-design notes give the measured power budget and the attempts.
+The second term, from the registers to the wordline, holds the 0.2 ns that
+rwl_en must follow the auto-zero's end at ff, which grows to about 0.35 ns at
+ss; the design notes give the terms at both temperatures and each lead.
 
 ![Clock-to-data against temperature at ss](doc/c2d_temperature.png)
 ![Power against frequency at tt](doc/power_frequency.png)
@@ -153,7 +158,9 @@ design notes give the measured power budget and the attempts.
 The three pictures come from the sweeps of `make c2d-plot` (commit 6a3465c),
 `make power-plot` (on the circuit of commit d6644b8) and `make budget-plot`
 (on the sense amplifier of commit 0f3ed10, with the offset search's earlier
-1 mV bracket); their captions in the datasheet give every point.
+1 mV bracket); their captions in the datasheet give every point. All three
+come from before the rebuilt access: the clock-to-data curve lies about
+0.7 ns above today's figures, and the sweeps were not rerun for this commit.
 
 The split bench (one nominal read on the extracted column, with 16 extracted
 cells on its bitlines and the row's other 15 on its wordline) agrees with the
@@ -201,7 +208,7 @@ and gain at sae limits. The design notes say why and what the fix would be.
 | Cell | Size (um) | Area (um2) | Checks |
 |---|---|---|---|
 | bitcell | 5.00 x 2.74 | 13.70 | drc, lvs, pex and read_current pass (`signoff run signoff/bitcell.toml`) |
-| read_column | 5.00 x 79.30 | 396.48 | drc, lvs, pex and column_decision pass, and the swapped-drain fault is caught (`signoff run signoff/read_column.toml`) |
+| read_column | 5.00 x 79.10 | 395.48 | drc, lvs, pex and column_decision pass, and the swapped-drain fault is caught (`signoff run signoff/read_column.toml` in the CI run of commit e938f06; the narrower input-pair tail took 0.2 um off its height) |
 
 Sixteen bitcells stack on each read column at the same 5.00 um pitch. The
 pictures are drawn from the built GDS by `make layout-plots`:
@@ -276,44 +283,50 @@ their curves, and `make layout-plots` draws the pictures of the drawn cells
 
 ## CPU time
 
-The whole of `.ci/run` on a clean clone of commit eb471b3 took 46 minutes on
-8 cores, with five runs in parallel because of memory (below), and 190
-CPU-minutes of user and system time for the script and everything it
-started, which `.ci/run` prints at its end (`times`). The table gives each
-bench's time, one core's time from the start to the end of every
+The whole of `.ci/run` on a clean clone of commit e938f06 took 83 minutes on
+8 cores, with at most four runs in parallel (below), and 311.5 CPU-minutes of
+user and system time for the script and everything it started (306.4 user,
+5.2 system), which `.ci/run` prints at its end (`times`). That is over the
+budget of 200 CPU-minutes, and it stands in `signoff/pending`. The table gives
+each bench's time, one core's time from the start to the end of every
 single-threaded run, as `.ci/run` prints it after each configuration and for
 each planted fault (`python3 -m lbmeas.runtimes`). The flow runs on one core
 for the same reason.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| linebuffer | checkerboard | 6 | 76.2 |
-| linebuffer | offset | 150 | 59.4 |
-| linebuffer | model | 5 | 15.6 |
-| linebuffer | reset | 5 | 11.8 |
-| linebuffer | split | 30 | 11.8 |
-| fault weak_wordline_driver | access | 2 | 5.2 |
-| linebuffer | access | 2 | 3.3 |
-| linebuffer | flow | 1 | 2.0 |
-| linebuffer | powerup | 1 | 1.9 |
-| linebuffer | logic | 1 | 1.0 |
-| fault collision_enables | logic | 1 | 1.0 |
-| linebuffer | decoder | 5 | 0.6 |
-| fault autozero_switch | loop | 5 | 0.2 |
-| read_column | read_column_decision | 5 | 0.2 |
+| linebuffer | checkerboard | 6 | 113.3 |
+| linebuffer | offset | 150 | 104.8 |
+| linebuffer | split | 30 | 22.7 |
+| linebuffer | model | 5 | 22.6 |
+| linebuffer | access | 6 | 18.1 |
+| linebuffer | reset | 5 | 15.5 |
+| linebuffer | decoder | 5 | 2.6 |
+| fault weak_wordline_driver | access | 1 | 2.4 |
+| linebuffer | powerup | 1 | 2.3 |
+| linebuffer | flow | 1 | 1.4 |
+| fault collision_enables | logic | 1 | 1.3 |
+| linebuffer | logic | 1 | 1.2 |
+| fault autozero_switch | loop | 5 | 0.3 |
+| read_column | read_column_decision | 5 | 0.3 |
+| linebuffer | loop | 5 | 0.2 |
 | linebuffer | bias | 5 | 0.1 |
-| linebuffer | loop | 5 | 0.1 |
-| bitcell | read | 5 | 0.0 |
+| bitcell | read | 5 | 0.1 |
 | linebuffer | snm | 1 | 0.0 |
-| Total | | 235 | 190.4 |
+| Total | | 238 | 309.2 |
 
-The same six checkerboard runs took between 62 and 74 CPU-minutes in three CI
-runs of the same circuit, so a run's time moves with the machine by a tenth or
-more; the design notes give the changes that brought CI under its 200
-CPU-minutes. DRC, LVS and extraction of the two cells take under a minute.
+The CI run of record of commit 3dc98c7, whose circuit differs from this one
+only in the trims of the design notes ("Power after the rebuild"), printed
+210.6 CPU-minutes and 49 minutes; how much of the difference is the machine's
+was not measured. The cuts made here (the access deck's lead-in, the block
+benches' decision time, the weak-driver fault on one run, at most four runs at
+once) did not bring CI under its budget. The checkerboard (18.9 minutes a run,
+against 12.7 in the CI run of commit eb471b3) and the offset bench take 70% of
+the total; cutting a macro run's memory and the longest benches is the next
+piece of work.
 
-A run of the whole macro holds about 3.5 GB of memory, so `.ci/run` starts
-one parallel run for each 4 GB that is free.
+A run of the whole macro holds about 3.8 GB of memory, so `.ci/run` starts
+one parallel run for each 4 GB that is free, and at most four.
 
 ## Layout of the repository
 
