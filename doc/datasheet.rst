@@ -82,12 +82,15 @@ Pins
 Operation
 ---------
 
-Drive the inputs from registers on the same clock. Inputs need 0.3 ns of
-set-up and 0.35 ns of hold at the pins at the slow corner, and addr_b needs
-0.5 ns of set-up, since it passes port B's predecoder (0.19 ns at ss, -40 C)
-before the access register; every bench here changes the inputs at the falling
-edge. After vdd and ibias are up, hold rst_n low for 200 ns while the sense
-bias charges, and release it away from a rising edge.
+Inputs need 0.3 ns of set-up and 0.35 ns of hold at the pins at every corner,
+the hold with which ctrl's flow is signed off, and addr_b needs 0.5 ns of
+set-up, since it passes port B's predecoder (0.19 ns at ss, -40 C) before the
+access register. A register on the same clock net changes its output sooner
+than that hold after the clk pin's edge at the typical and fast corners, so
+delay such inputs: driven straight from registers on the clk net, port A wrote
+wrong words at the typical corner. Every bench here changes the inputs at the
+falling edge. After vdd and ibias are up, hold rst_n low for 200 ns while the
+sense bias charges, and release it away from a rising edge.
 
 Every access starts from one clock buffer in the access register, which holds
 port B's predecoded address, ren_b and wen_a and also clocks the timing

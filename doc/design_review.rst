@@ -357,3 +357,9 @@ Findings 28, 30, 31 and 32 belong to the next piece of work and are open.
        lead-in, the block benches' decision time, the weak-driver fault on one
        run and at most four runs at once.
      - The README's CPU table, from the clean-clone CI run.
+   * - 38
+     - Inputs from registers on the clk net wrote wrong words at tt; the
+       hold was given at the slow corner only.
+     - serious
+     - 0.35 ns of hold at every corner; delay such inputs.
+     - Row logic_hold_slack; no bench drives inputs from registers.
