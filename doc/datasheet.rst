@@ -82,15 +82,17 @@ Pins
 Operation
 ---------
 
-Inputs need 0.3 ns of set-up and 0.35 ns of hold at the pins at every corner,
-the hold with which ctrl's flow is signed off, and addr_b needs 0.5 ns of
-set-up, since it passes port B's predecoder (0.19 ns at ss, -40 C) before the
-access register. A register on the same clock net changes its output sooner
-than that hold after the clk pin's edge at the typical and fast corners, so
-delay such inputs: driven straight from registers on the clk net, port A wrote
-wrong words at the typical corner. Every bench here changes the inputs at the
-falling edge. After vdd and ibias are up, hold rst_n low for 200 ns while the
-sense bias charges, and release it away from a rising edge.
+Inputs need 0.3 ns of set-up at the pins, and addr_b needs 0.5 ns, since it
+passes port B's predecoder (0.19 ns at ss, -40 C) before the access register.
+Change every input at the falling edge of clk, as every bench here does, and
+launch inputs from registers on the falling edge. The 0.35 ns hold with which
+ctrl's flow is signed off assumes an ideal edge at the clk pin and is not
+enough: with clk from a clkbuf_4 that also clocked the 16 output registers,
+inputs that changed a little over 0.35 ns after the rising edge wrote wrong
+words at the slow corner, and inputs straight from registers on the clk net
+wrote wrong words at the typical corner. After vdd and ibias are up, hold rst_n
+low for 200 ns while the sense bias charges, and release it away from a rising
+edge.
 
 Every access starts from one clock buffer in the access register, which holds
 port B's predecoded address, ren_b and wen_a and also clocks the timing
@@ -705,16 +707,17 @@ holds rst_n low for three cycles, and counts the output bits still x or z one
 cycle after release: 0 of 17.
 
 ctrl goes through the PDK's stock OpenROAD flow for sky130hd at 125 MHz by
-``flow/ctrl.sh``, on one core with a fixed seed, with the slow
-(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5%
-derate on cells and nets. The constraints hold the inputs to the pins' 0.3 ns
-of set-up and 0.35 ns of hold, a_q and d_q to the access bench's 2.68 ns from
-the clk pin to the first write gate at ss, less 0.6 ns, and collision to the
-user's next edge. The routed block has a worst setup slack of +0.074 ns, a
-worst hold slack of +0.141 ns, and no routing violation (CI run of commit
-e938f06). It contains 26 registers and the collision compare. Its SPICE from
-the kit's cell netlists runs about 40% ahead of its Liberty, so the flow, not
-the transistor benches, signs off its timing.
+``flow/ctrl.sh``, on one core with a fixed seed, with the slow (ss, -40 C,
+1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate on cells
+and nets. The constraints give the inputs 0.3 ns of set-up and 0.35 ns of hold
+as input delays from an ideal edge at the clk pin, which are not the pins'
+timing, and hold a_q and d_q to the access bench's 2.68 ns from the clk pin to
+the first write gate at ss, less 0.6 ns, and collision to the user's next edge.
+The routed block has a worst setup slack of +0.074 ns, a worst hold slack
+of +0.141 ns, and no routing violation (CI run of commit e938f06). It contains 26
+registers and the collision compare. Its SPICE from the kit's cell netlists
+runs about 40% ahead of its Liberty, so the flow, not the transistor benches,
+signs off its timing.
 
 Drawn cells
 -----------

@@ -358,8 +358,9 @@ Findings 28, 30, 31 and 32 belong to the next piece of work and are open.
        run and at most four runs at once.
      - The README's CPU table, from the clean-clone CI run.
    * - 38
-     - Inputs from registers on the clk net wrote wrong words at tt; the
-       hold was given at the slow corner only.
+     - Inputs 0.35 ns after clk's rise (ss) or from registers on clk (tt)
+       wrote wrong words.
      - serious
-     - 0.35 ns of hold at every corner; delay such inputs.
-     - Row logic_hold_slack; no bench drives inputs from registers.
+     - Change inputs at clk's fall; 0.35 ns is the flow's hold from an ideal
+       edge.
+     - Every bench changes inputs at the falling edge.

@@ -237,18 +237,20 @@ power, and each design failure met.
 | ibias | input | 1 | Sense bias current, 10 µA sunk by the macro from a source on vdd |
 | vdd, vss | supply | | 1.62 to 1.98 V |
 
-Inputs need 0.3 ns of set-up and 0.35 ns of hold at the pins at every corner,
-the hold with which ctrl's flow is signed off. A register on the same clock net
-changes its output sooner than that after the clk pin's edge at the typical and
-fast corners, so delay such inputs: driven straight from registers on the clk
-net, port A wrote wrong words at the typical corner. addr_b needs 0.5 ns of
-set-up: it passes port B's predecoder before the access register, 0.19 ns at
-ss, -40 C (addr_b_predecode_ns of the access bench), and the register's own
-set-up is 0.05 ns or less at ss (a sweep of the D edge in 25 ps steps, recorded
-in the design notes). After vdd and ibias are up, hold rst_n low for 200 ns
-while vbn charges, and release it away from a rising clock edge. When both
-ports name the same row in one cycle, the read returns the old word and
-collision is raised.
+Inputs need 0.3 ns of set-up at the pins. Change every input at the falling
+edge of clk, as every bench here does, and launch inputs from registers on the
+falling edge. The 0.35 ns hold with which ctrl's flow is signed off assumes an
+ideal edge at the clk pin and is not enough: with clk from a clkbuf_4 that also
+clocked the 16 output registers, inputs that changed a little over 0.35 ns
+after the rising edge wrote wrong words at the slow corner, and inputs straight
+from registers on the clk net wrote wrong words at the typical corner. addr_b
+needs 0.5 ns of set-up: it passes port B's predecoder before the access
+register, 0.19 ns at ss, -40 C (addr_b_predecode_ns of the access bench), and
+the register's own set-up is 0.05 ns or less at ss (a sweep of the D edge in
+25 ps steps, recorded in the design notes). After vdd and ibias are up, hold
+rst_n low for 200 ns while vbn charges, and release it away from a rising clock
+edge. When both ports name the same row in one cycle, the read returns the old
+word and collision is raised.
 
 ## Running it
 
